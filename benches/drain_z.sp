@@ -1,0 +1,69 @@
+drain impedance and output network loss
+.include cells/power_cell.spice
+.include cells/out_match.spice
+
+* package and supplies
+Vdd supply 0 {vdd}
+Lvdd supply vdd 1n
+Lground vss 0 50p
+
+* quiescent cell, the cascode gate from a diode-connected hv finger over 0.9 V
+Vgate gate vss 0.65
+Vcascode cg vss 1.6
+XMreplica replica replica reference 0 sg13_hv_nmos w=5u l=0.45u ng=1
+Vreference reference 0 0.9
+Ireplica 0 replica 1.1u
+Xcell gate cell_d cg vss power_cell
+Vcell drn cell_d 0
+
+* output network as in the amplifier
+Vnetwork drn net_d 0
+Xout net_d rfout vdd vss out_match
+Cpad_out rfout vss 60f
+Lbond_out rfout load 0.5n
+Rload load 0 50
+
+Idrive vss drn dc 0 ac 1
+
+.control
+set num_threads=1
+let vgq = 0.65
+let vcg = 1.6
+let stack = 0
+op
+let vcg = v(replica)
+alter vcascode dc = vcg
+repeat 12
+  op
+  let stack = -i(vdd)
+  let vgq = vgq + 0.04*ln(33.5e-3/stack)
+  alter vgate dc = vgq
+end
+op
+let stack = -i(vdd)
+
+ac lin 3 5.8e9 11.6e9
+let vdrn = v(drn) - v(vss)
+let w = 2*pi*frequency
+let cdrain = imag(i(vcell)/vdrn)/w
+let z = 1/(i(vnetwork)/vdrn + j(w*cdrain))
+let pin = 0.5*real(vdrn*conj(i(vnetwork)))
+let pload = 0.5*mag(v(load))^2/50
+let loss = 10*log10(pin/pload)
+let zre = real(z[0])
+let zim = imag(z[0])
+let z2 = mag(z[2])
+let lossf0 = loss[0]
+let cd = real(cdrain[0])*1e12
+let iq = stack*1e3
+
+if iq > 32 and iq < 35
+  echo "z_drn_f0_re_ohm = $&zre"
+  echo "z_drn_f0_im_ohm = $&zim"
+  echo "z_drn_2f0_ohm = $&z2"
+  echo "out_loss_db = $&lossf0"
+  echo "c_drain_pf = $&cd"
+end
+echo "iq_ma = $&iq"
+.endc
+.end

@@ -1,0 +1,40 @@
+saupa whole amplifier from enable at -10 dBm
+
+.include cells/pa_unit.spice
+.include cells/power_cell.spice
+.include cells/bias_gen.spice
+.include cells/pa_core.spice
+.include cells/in_match.spice
+.include cells/out_match.spice
+.include cells/saupa.spice
+
+.param f0=5.8g pin=-10 wake=20n stop=400n
+
+* package: bonds, pads, ground of eight downbonds
+Lground chipgnd 0 50p
+Vsupply supply 0 {vdd}
+Lsupply supply vdd 1n
+Vbiasrail biasrail 0 {vbias}
+Lbiasrail biasrail vbias 1n
+Venable enable 0 pwl(0 0 {wake} 0 {wake+1n} {vbias})
+Renable enable en 1k
+Cpadin rfin chipgnd 60f
+Cpadout rfout chipgnd 60f
+Lbondout rfout load 0.5n
+Rload load 0 50
+
+* drive: available power pin from a 50 ohm source
+Vdrive drive 0 sin(0 {sqrt(0.4*pwr(10, pin/10))} {f0})
+Rsource drive source 50
+Lbondin source rfin 0.5n
+
+xdut rfin rfout vdd vbias en chipgnd saupa
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save time v(load) i(vsupply) v(xdut.rfg)
+tran 2p {stop} 0 4p
+wrdata function.txt v(load) i(vsupply) v(xdut.rfg)
+.endc
+.end

@@ -1,0 +1,28 @@
+import os
+import sys
+from pathlib import Path
+
+from saupa.measure import MeasurementError, dbm, fundamental_power, mean_over, read_wrdata
+
+FREQUENCY = 5.8e9
+PIN_DBM = -10.0
+SETTLED = 5e-9
+
+
+def main():
+    data = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "function.txt", 6)
+    time = data[:, 0]
+    stop = time[-1]
+    pout = dbm(fundamental_power(time, data[:, 1], FREQUENCY, 50.0, stop - SETTLED, stop))
+    print(f"pout_dbm = {pout:.3f}")
+    print(f"idd_ma = {-1e3 * mean_over(time, data[:, 3], FREQUENCY, stop - SETTLED, stop):.3f}")
+    print(f"vg_v = {mean_over(time, data[:, 5], FREQUENCY, stop - SETTLED, stop):.4f}")
+    print(f"gain_db = {pout - PIN_DBM:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"function: {error}", file=sys.stderr)
+        sys.exit(1)

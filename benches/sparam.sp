@@ -1,0 +1,45 @@
+saupa small-signal s-parameters from 0.5 to 20 GHz
+
+.include cells/pa_unit.spice
+.include cells/power_cell.spice
+.include cells/bias_gen.spice
+.include cells/pa_core.spice
+.include cells/in_match.spice
+.include cells/out_match.spice
+.include cells/saupa.spice
+
+* package: bonds, pads, ground of eight downbonds
+Lground chipgnd 0 50p
+Vsupply supply 0 {vdd}
+Lsupply supply vdd 1n
+Vbiasrail biasrail 0 {vbias}
+Lbiasrail biasrail vbias 1n
+Venable enable 0 {vbias}
+Renable enable en 1k
+Cpadin rfin chipgnd 60f
+Cpadout rfout chipgnd 60f
+
+* 50 ohm ports behind the rf bonds
+Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
+Lbondin port1 rfin 0.5n
+Vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
+Lbondout port2 rfout 0.5n
+
+xdut rfin rfout vdd vbias en chipgnd saupa
+
+.control
+set num_threads=1
+
+* operating point that the sp analysis linearises
+op
+let idd_ma = -1e3*i(vsupply)
+let vg_v = v(xdut.xcore.vg)
+let vcg_v = v(xdut.xcore.vcg)
+print idd_ma vg_v vcg_v
+wrdata op.txt idd_ma
+
+* 25 MHz steps, so 5.15, 5.8 and 5.85 GHz are points of the sweep
+sp lin 781 0.5g 20g
+wrdata sparam.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

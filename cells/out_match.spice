@@ -1,0 +1,38 @@
+* the ground port is VSS because ngspice ties any node named gnd, even a
+* subcircuit port, to the bench ground and so bypasses the ground bond
+.subckt out_match DRN RFOUT VDD VSS
+* choke, resonates the drain and the trap at f0, kept short for its dc drop
+Lchoke VDD choke 0.30n
+Rchoke choke DRN 0.518
+
+* 2f0 trap, 0.43 pF resonant with 0.437 nH at 11.6 GHz
+Ltrap DRN trap 0.437n
+Rtrap trap trap_r 0.755
+* 3.8 ohm damps the drain resonance near 10 GHz, where the shared 50 pH ground pulls K under 1
+XRtrap trap_r trap_c VSS rppd w=52u l=0.5u b=0
+XCtrap trap_c VSS cap_cmim w=16.9u l=16.9u
+
+* high-pass l-section with the dc block in series, 12 ohm at f0 through pad and bond
+XCblock DRN RFOUT cap_cmim w=28.8u l=28.8u
+Lshunt RFOUT shunt 0.876n
+Rshunt shunt VSS 1.513
+
+* supply bypass, 40 pF so the snubber costs little at f0
+XCbypass1 VDD VSS cap_cmim w=82u l=82u
+XCbypass2 VDD VSS cap_cmim w=82u l=82u
+XCbypass3 VDD VSS cap_cmim w=82u l=82u
+XCbypass4 VDD VSS cap_cmim w=82u l=82u
+
+* snubber, 5 ohm and 60 pF damp the 1 nH supply bond against the bypass
+XRsnub VDD snub VSS rppd w=40u l=0.5u b=0
+XCsnub1 snub VSS cap_cmim w=82u l=82u
+XCsnub2 snub VSS cap_cmim w=82u l=82u
+XCsnub3 snub VSS cap_cmim w=82u l=82u
+XCsnub4 snub VSS cap_cmim w=82u l=82u
+XCsnub5 snub VSS cap_cmim w=82u l=82u
+XCsnub6 snub VSS cap_cmim w=82u l=82u
+
+* wire estimate
+Cwire_drn DRN VSS 20f
+Cwire_out RFOUT VSS 10f
+.ends
