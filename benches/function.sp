@@ -8,7 +8,7 @@ saupa whole amplifier from enable at -10 dBm
 .include cells/out_match.spice
 .include cells/saupa.spice
 
-.param f0=5.8g pin=-10 wake=20n stop=400n
+.param f0=5.8g pin=-10 wake=10n rf=2u
 
 * package: bonds, pads, ground of eight downbonds
 Lground chipgnd 0 50p
@@ -23,8 +23,8 @@ Cpadout rfout chipgnd 60f
 Lbondout rfout load 0.5n
 Rload load 0 50
 
-* drive: available power pin from a 50 ohm source
-Vdrive drive 0 sin(0 {sqrt(0.4*pwr(10, pin/10))} {f0})
+* drive: available power pin from a 50 ohm source, once the bias has woken
+Vdrive drive 0 sin(0 {sqrt(0.4*pwr(10, pin/10))} {f0} {rf})
 Rsource drive source 50
 Lbondin source rfin 0.5n
 
@@ -34,7 +34,7 @@ xdut rfin rfout vdd vbias en chipgnd saupa
 .control
 set num_threads=1
 save time v(load) i(vsupply) v(xdut.rfg)
-tran 2p {stop} 0 4p
+tran 1n 2.04u
 wrdata function.txt v(load) i(vsupply) v(xdut.rfg)
 .endc
 .end

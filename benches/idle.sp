@@ -6,6 +6,7 @@ saupa idle bench with rail ramps, enable edges and power-down
 .include cells/pa_core.spice
 .include cells/in_match.spice
 .include cells/out_match.spice
+.include cells/saupa.spice
 
 .options method=gear reltol=1e-4
 
@@ -26,28 +27,25 @@ Cpadout rfout chipgnd 60f
 Lbondout rfout rfout_bond 0.5n
 Rload rfout_bond 0 50
 
-* saupa as three blocks, with the choke fed through a sense source for the stack current
-Xinput rfin rfg chipgnd in_match
-Xcore rfg drn vdd vbias en chipgnd pa_core
-Vsense vdd vdd_choke 0
-Xoutput drn rfout vdd_choke chipgnd out_match
+xdut rfin rfout vdd vbias en chipgnd saupa
 
 .control
 set num_threads=1
-save i(vsense) i(vvdd) i(vvbias) v(vdd_source) v(vbias_source) v(chipgnd)
-save v(xcore.xcell.x1.mid) v(xcore.xcell.x10.mid) v(xcore.xcell.x20.mid) v(xcore.vg) v(xcore.vcg)
+save l.xdut.xoutput.lchoke#branch i(vvdd) i(vvbias) v(vdd_source) v(vbias_source) v(chipgnd)
+save v(xdut.xcore.xcell.x1.mid) v(xdut.xcore.xcell.x10.mid) v(xdut.xcore.xcell.x20.mid) v(xdut.xcore.vg) v(xdut.xcore.vcg)
 tran 2n 21u 0 5n
 
-let istack = i(vsense)
+* the stack current is the choke's
+let istack = l.xdut.xoutput.lchoke#branch
 let isupply = -i(vvdd) - i(vvbias)
 let psupply = -v(vdd_source)*i(vvdd) - v(vbias_source)*i(vvbias)
 let ivbias = -i(vvbias)
 let ibias_vdd = -i(vvdd) - istack
-let vg = v(xcore.vg)
-let vcg = v(xcore.vcg)
-let mid_a = v(xcore.xcell.x1.mid) - v(chipgnd)
-let mid_b = v(xcore.xcell.x10.mid) - v(chipgnd)
-let mid_c = v(xcore.xcell.x20.mid) - v(chipgnd)
+let vg = v(xdut.xcore.vg)
+let vcg = v(xdut.xcore.vcg)
+let mid_a = v(xdut.xcore.xcell.x1.mid) - v(chipgnd)
+let mid_b = v(xdut.xcore.xcell.x10.mid) - v(chipgnd)
+let mid_c = v(xdut.xcore.xcell.x20.mid) - v(chipgnd)
 linearize istack isupply psupply ivbias ibias_vdd vg vcg mid_a mid_b mid_c
 
 * sample index of a time on the 2 ns grid

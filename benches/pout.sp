@@ -8,7 +8,7 @@ saupa output power, efficiency and device stress at 5.8 GHz
 .include cells/out_match.spice
 .include cells/saupa.spice
 
-.param f0=5.8g step=15n
+.param f0=5.8g
 
 * package: bonds, pads, ground of eight downbonds
 Lground chipgnd 0 50p
@@ -24,14 +24,14 @@ Lbondout rfout load 0.5n
 Rload load 0 50
 
 * drive: available power in dBm, 2 dB steps then 0.5 dB across compression
+* each step is held 22 ns, three times the 7 ns of the gate feed
 Vlevel level 0 pwl(
-+ 0 -4 15n -4 15.2n -2 30n -2 30.2n 0 45n 0 45.2n 2 60n 2 60.2n 4 75n 4
-+ 75.2n 4.5 90n 4.5 90.2n 5 105n 5 105.2n 5.5 120n 5.5 120.2n 6 135n 6
-+ 135.2n 6.5 150n 6.5 150.2n 7 165n 7 165.2n 7.5 180n 7.5 180.2n 8 195n 8
-+ 195.2n 8.5 210n 8.5 210.2n 9 225n 9 225.2n 9.5 240n 9.5 240.2n 10 255n 10
-+ 255.2n 10.5 270n 10.5 270.2n 11 285n 11 285.2n 11.5 300n 11.5 300.2n 12 315n 12
-+ 315.2n 12.5 330n 12.5 330.2n 13 345n 13 345.2n 13.5 360n 13.5 360.2n 14 375n 14
-+ 375.2n 14.5 390n 14.5 390.2n 15 405n 15 405.2n 15.5 420n 15.5 420.2n 16 435n 16)
++ 0 -4 22n -4 22.2n -2 44n -2 44.2n 0 66n 0 66.2n 2 88n 2 88.2n 4 110n 4 110.2n 4.5
++ 132n 4.5 132.2n 5 154n 5 154.2n 5.5 176n 5.5 176.2n 6 198n 6 198.2n 6.5 220n 6.5
++ 220.2n 7 242n 7 242.2n 7.5 264n 7.5 264.2n 8 286n 8 286.2n 8.5 308n 8.5 308.2n 9 330n 9
++ 330.2n 9.5 352n 9.5 352.2n 10 374n 10 374.2n 10.5 396n 10.5 396.2n 11 418n 11
++ 418.2n 11.5 440n 11.5 440.2n 12 462n 12 462.2n 12.5 484n 12.5 484.2n 13 506n 13
++ 506.2n 13.5 528n 13.5 528.2n 14 550n 14)
 Bdrive drive 0 v=sqrt(0.4*pwr(10, v(level)/10))*sin(2*pi*f0*time)
 Rsource drive source 50
 Lbondin source rfin 0.5n
@@ -42,7 +42,7 @@ xdut rfin rfout vdd vbias en chipgnd saupa
 .control
 set num_threads=1
 set filetype=binary
-tran 2p 435n 0 4p
+tran 2p 550n 0 4p
 write pout.raw
 .endc
 .end

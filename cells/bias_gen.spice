@@ -47,6 +47,12 @@ XMfixedlower fixed_mid fixed_mid VSS VSS sg13_lv_nmos w=20u l=1u ng=2
 XRvcgpull VCG VSS VSS rppd w=0.5u l=300u
 XMvcgoff VCG en_bar VSS VSS sg13_hv_nmos w=2u l=0.45u
 
+* bias rail decoupling
+* 10 pF with 2 ohm holds VBIAS to the local ground, which bounces 0.1 V with the rf current in the 50 pH
+* downbonds, so no lv device sees the bounce on top of 1.32 V
+XCvbias VBIAS vbias_decouple cap_cmim w=80u l=80u
+XRvbias vbias_decouple VSS VSS rppd w=40u l=0.5u
+
 * wire estimate
 Cwire_vg VG VSS 20f
 Cwire_pgate pgate VSS 10f

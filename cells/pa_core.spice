@@ -3,13 +3,20 @@ Xbias VDD VBIAS EN VG VCG VSS bias_gen
 Xcell RFG DRN VCG VSS power_cell
 
 * gate feed
-* 2.0 kohm draws about 2 % of the RF input current
-XRfeed VG RFG VSS rppd w=1u l=7.5u
+* 1.0 kohm: 7 ns with the 7 pF that in_match and the cell put on RFG, and about 1.5 % of the rf input current
+XRfeed VG RFG VSS rppd w=1u l=3.58u
 
-* cascode gate bypass
-* 12 pF with 5 ohm in series, so the bypass stays a damped ground where its wiring inductance resonates
-XCbypass VCG bypass_mid cap_cmim w=90u l=90u
-XRbypass bypass_mid VSS VSS rppd w=40u l=0.5u
+* cascode gate bypass, one branch for every five units
+* 48 pF and 0.25 ohm in all: the hv gates draw over 0.1 A of rf current near p1db, and a softer
+* cascode gate costs 2.5 dB of gain and 3 dB of p1db
+XCbypass1 VCG bypass1 cap_cmim w=90u l=90u
+XRbypass1 bypass1 VSS VSS rppd w=200u l=0.5u
+XCbypass2 VCG bypass2 cap_cmim w=90u l=90u
+XRbypass2 bypass2 VSS VSS rppd w=200u l=0.5u
+XCbypass3 VCG bypass3 cap_cmim w=90u l=90u
+XRbypass3 bypass3 VSS VSS rppd w=200u l=0.5u
+XCbypass4 VCG bypass4 cap_cmim w=90u l=90u
+XRbypass4 bypass4 VSS VSS rppd w=200u l=0.5u
 
 * wire estimate
 Cwire_rfg RFG VSS 50f
