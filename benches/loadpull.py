@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from saupa.measure import MeasurementError, interpolate_at, mean_over, p1db, phasor
+
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 5.8e9
 PERIOD = 1 / F0
@@ -189,14 +191,6 @@ def run_point(point, base):
     return measure(r, x, wave, text)
 
 
-def harmonic_amplitude(time, value, start, stop, harmonic=1):
-    samples = WINDOW_PERIODS * 64
-    grid = start + (stop - start) * np.arange(samples) / samples
-    uniform = np.interp(grid, time, value)
-    phase = np.exp(-2j * np.pi * harmonic * F0 * grid)
-    return 2 * np.mean(uniform * phase), np.mean(uniform)
-
-
 def measure(r, x, wave, log):
     data = np.loadtxt(wave, skiprows=1)
     if data.ndim != 2 or data.shape[1] != 7 or not np.all(np.isfinite(data)):
@@ -210,10 +204,10 @@ def measure(r, x, wave, log):
         raise RuntimeError(f"quiescent current not reached at R={r} X={x}")
     steps = []
     for pin, (start, stop) in zip(PIN_DBM, step_windows()):
-        fundamental, _ = harmonic_amplitude(time, load, start, stop)
-        second, drn_mean = harmonic_amplitude(time, drn - vss, start, stop, 2)
-        first, _ = harmonic_amplitude(time, drn - vss, start, stop)
-        _, current = harmonic_amplitude(time, -supply, start, stop)
+        fundamental = phasor(time, load, F0, start, stop)
+        second = phasor(time, drn - vss, F0, start, stop, harmonic=2)
+        first = phasor(time, drn - vss, F0, start, stop)
+        current = mean_over(time, -supply, F0, start, stop)
         inside = (time >= start) & (time <= stop)
         pout = abs(fundamental) ** 2 / (2 * r)
         steps.append({
@@ -228,17 +222,14 @@ def measure(r, x, wave, log):
             "hv_vds": float(np.max((drn - mid)[inside])),
             "second_ratio": abs(second) / abs(first),
         })
-    gains = np.array([step["gain"] for step in steps])
-    below = np.nonzero(gains <= gains[0] - 1)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise RuntimeError(f"no 1 dB compression inside the drive sweep at R={r} X={x}")
-    k = below[0]
-    share = (gains[k - 1] - (gains[0] - 1)) / (gains[k - 1] - gains[k])
+    pins = [step["pin"] for step in steps]
+    try:
+        pin_p1db, pout_p1db, gain_ss = p1db(pins, [step["pout"] for step in steps])
+    except MeasurementError as error:
+        raise RuntimeError(f"{error} at R={r} X={x}") from None
 
     def at_p1db(key):
-        return steps[k - 1][key] + share * (steps[k][key] - steps[k - 1][key])
-
-    pin_p1db = at_p1db("pin")
+        return interpolate_at(pins, [step[key] for step in steps], pin_p1db)
 
     def past_p1db(key):
         # stress at exactly 3 dB of drive past the input P1dB, between steps
@@ -250,8 +241,8 @@ def measure(r, x, wave, log):
 
     return {
         "r": r, "x": x, "steps": steps,
-        "gain_ss": gains[0],
-        "p1db": at_p1db("pout"),
+        "gain_ss": gain_ss,
+        "p1db": pout_p1db,
         "pin_p1db": pin_p1db,
         "de_p1db": at_p1db("de"),
         "current_p1db": at_p1db("current"),
@@ -397,6 +388,8 @@ def main():
     print(f"r_max_ohm = {highest['r']:g}")
     print(f"p1db_rmax_dbm = {highest['p1db']:.3f}")
     print(f"gain_rmax_db = {highest['gain_ss']:.3f}")
+    print(f"gain_rise_db = {highest['gain_ss'] - lowest['gain_ss']:.3f}")
+    print(f"p1db_fall_db = {lowest['p1db'] - highest['p1db']:.3f}")
 
     chosen = choose(results)
     if any(math.isnan(chosen[key]) for key in ("drain_peak_past", "mid_peak_past", "lv_vgd_past", "hv_vds_past")):

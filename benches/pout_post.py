@@ -64,6 +64,8 @@ def main():
     stress = past[0]
     mask = (time >= stress["start"]) & (time <= stress["stop"])
     peaks = peak_stress(vectors, devices, mask)
+    cell = [device for device in devices if ".xcell." in device[0]]
+    mid_peak = peak_stress(vectors, cell, mask)["lv_vds"][0]
 
     print(f"p1db_dbm = {pout_1db:.3f}")
     print(f"p1db_in_dbm = {pin_1db:.3f}")
@@ -72,6 +74,7 @@ def main():
     print(f"drn_h2_p1db_dbc = {nearest['h2']:.2f}")
     print(f"choke_drop_p1db_v = {float(supply[-1]) - nearest['drain_mean']:.4f}")
     print(f"stress_pin_dbm = {stress['pin']:.2f}")
+    print(f"cell_mid_peak_v = {mid_peak:.4f}")
     for kind in ("lv", "hv"):
         for pair in ("vgs", "vgd", "vds"):
             key = f"{kind}_{pair}"
