@@ -14,7 +14,8 @@ from saupa.measure import MeasurementError, interpolate_at, mean_over, p1db, pha
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 5.8e9
 PERIOD = 1 / F0
-STACK_CURRENT = 33.5e-3
+# a third of the planned quiescent current
+STACK_STARTED = 11e-3
 TUNER_L = 5e-9
 MATCH_L = 3e-9
 
@@ -88,6 +89,7 @@ def deck(r, x, folder, harmonic):
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {ROOT / 'cells' / 'power_cell.spice'}
+.include {ROOT / 'cells' / 'bias_gen.spice'}
 .include {harmonic}
 .options method=gear reltol=1e-4
 
@@ -111,14 +113,12 @@ Lvdd supply vdd 1n
 Vdd supply 0 {{vdd}}
 Lground vss 0 50p
 
-* bias, the cascode gate from a diode-connected hv finger over 0.9 V
+* bias from the amplifier's own generator, with an ideal bypass at the cascode gate
 Cblock_in rfin gate 20p
-Rfeed bias gate 2k
-Vgate bias vss 0.65
-Vcascode cg vss 1.6
-XMreplica replica replica reference 0 sg13_hv_nmos w=5u l=0.45u ng=1
-Vreference reference 0 0.9
-Ireplica 0 replica 1.1u
+Vbiasrail vbias 0 {{vbias}}
+Xbias vdd vbias vbias bias cg vss bias_gen
+Rfeed bias gate 1k
+Cbypass cg vss 1n
 
 Xcell gate drn cg vss power_cell
 Xout drn spare vdd vss out_match_harmonic
@@ -132,20 +132,9 @@ Rtuner load 0 {r}
 set wr_singlescale
 set wr_vecnames
 set norefvalue
-let vgq = 0.65
-let vcg = 1.6
-let stack = 0
 op
-let vcg = v(replica)
-alter vcascode dc = vcg
-repeat 12
-  alter vgate dc = vgq
-  op
-  let stack = -i(vdd)
-  let vgq = vgq + 0.04*ln({STACK_CURRENT}/stack)
-end
-alter vgate dc = vgq
-op
+let vgq = v(bias) - v(vss)
+let vcg = v(cg) - v(vss)
 let stack = -i(vdd)
 echo "bias vg $&vgq vcg $&vcg stack $&stack"
 ac lin 1 {F0} {F0}
@@ -200,8 +189,8 @@ def measure(r, x, wave, log):
         raise RuntimeError(f"truncated waveform at R={r} X={x}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     bias = re.search(r"bias vg (\S+) vcg (\S+) stack (\S+)", log)
-    if not bias or abs(float(bias.group(3)) / STACK_CURRENT - 1) > 0.03:
-        raise RuntimeError(f"quiescent current not reached at R={r} X={x}")
+    if not bias or float(bias.group(3)) < STACK_STARTED:
+        raise RuntimeError(f"the bias generator did not start at R={r} X={x}")
     steps = []
     for pin, (start, stop) in zip(PIN_DBM, step_windows()):
         fundamental = phasor(time, load, F0, start, stop)
@@ -351,7 +340,8 @@ def write_results(results, chosen, path):
     trade += ["   =======  =========  ==========", ""]
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    path.write_text(head + begin + "\n" + "\n".join(table + trade) + "\n" + end + tail)
+    note = ["The two tables are written by ``benches/loadpull.py --grid full`` (``make loadpull``).", ""]
+    path.write_text(head + begin + "\n" + "\n".join(note + table + trade) + "\n" + end + tail)
 
 
 def main():

@@ -24,7 +24,7 @@ Lbondout rfout load 0.5n
 Rload load 0 50
 
 * drive: available power in dBm, 2 dB steps then 0.5 dB across compression
-* each step is held 22 ns, three times the 7 ns of the gate feed
+* each step is held 22 ns, over three times the 6.5 ns of the gate feed
 Vlevel level 0 pwl(
 + 0 -4 22n -4 22.2n -2 44n -2 44.2n 0 66n 0 66.2n 2 88n 2 88.2n 4 110n 4 110.2n 4.5
 + 132n 4.5 132.2n 5 154n 5 154.2n 5.5 176n 5.5 176.2n 6 198n 6 198.2n 6.5 220n 6.5

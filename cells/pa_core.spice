@@ -3,7 +3,7 @@ Xbias VDD VBIAS EN VG VCG VSS bias_gen
 Xcell RFG DRN VCG VSS power_cell
 
 * gate feed
-* 1.0 kohm: 7 ns with the 7 pF that in_match and the cell put on RFG, and about 1.5 % of the rf input current
+* 1.0 kohm: 6.5 ns with the 6.5 pF that in_match and the cell put on RFG, and 1.4 % of the rf input current
 XRfeed VG RFG VSS rppd w=1u l=3.58u
 
 * cascode gate bypass, one branch for every five units

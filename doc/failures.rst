@@ -42,7 +42,7 @@ Quiescent current twice the plan
 --------------------------------
 
 The first bias generator set 68.7 mA of stack current (134 mW) because its 1.6 kohm reference resistor
-gave 94 uA. The resistor was lengthened to 2.38 kohm, which gives 33.6 mA and 65.3 mW at tt.
+gave 94 uA. The resistor was lengthened to 2.38 kohm, which gave 33.6 mA and 65.3 mW at tt.
 
 Cascode gate source starved
 ---------------------------
@@ -61,8 +61,8 @@ Fixed voltage of the cascode-gate generator drifted with temperature
 -------------------------------------------------------------------
 
 One lv diode in series with a resistor drifted by 1.5 mV/K, so VCG - Vth(hv) went from 0.65 V at slow and
-cold to 0.97 V at fast and hot. Two stacked lv diodes replace it and hold 0.87 to 0.97 V at every corner
-and temperature.
+cold to 0.97 V at fast and hot. Two stacked lv diodes replaced it and held 0.87 to 0.97 V at every corner
+and temperature, until they were narrowed to raise VCG for the P1dB at slow (below).
 
 Quiescent current mismatch too large
 ------------------------------------
@@ -82,7 +82,51 @@ gain of 9.2 dB with an ideal bypass, and the P1dB at tt was 15.2 dBm. The bypass
 Gate-feed time constant
 -----------------------
 
-The 5.4 pF series capacitor of in_match returns to ground through the shunt coil, so RFG carries about
-7 pF and the planned 2 kohm feed gave a 14 ns time constant, where the plan expected 5 ns. Drive steps of
-three time constants would have made the pout bench three times longer. The feed is now 1 kohm (7 ns),
-which takes about 1.5 % of the RF input current.
+The series capacitor of in_match returns to ground through the shunt coil, so RFG carried about 7 pF and
+the planned 2 kohm feed gave a 14 ns time constant, where the plan expected 5 ns. Drive steps of three
+time constants would have made the pout bench three times longer. The feed is now 1 kohm, which gives
+6.5 ns with the present 4.5 pF series capacitor and takes 1.4 % of the RF input current at 5.8 GHz.
+
+Input match from a two-port model
+---------------------------------
+
+The first in_match was sized from a two-port model of the gate, which predicted -15.6 dB of S11 at
+5.15 GHz where the whole amplifier gave -8.7 dB. The model left out the return current of the shunt coil
+through the 50 pH that every block shares. in_match is now sized by sweeps of the whole amplifier in
+ngspice at all three corners.
+
+P1dB under 15 dBm at slow
+-------------------------
+
+With the stiff cascode gate the P1dB was 16.75 dBm at tt but 14.48 dBm at slow (``pout``). The
+compression is soft and starts about 5 dB under P1dB. At the current peak the mid node falls to about
+0.13 V, so the hv device runs in triode with about 0.56 V across it and the lv device is squeezed. The
+load-pull showed that the load resistance is no strong lever (15.7 to 15.9 dBm over 8 to 14 ohm at slow).
+The attempts, each a ``pout`` run at slow on a shortened drive staircase (within 0.05 dB of the full one):
+
+============================================  =========  ========  ===============================
+Change                                        P1dB dBm   Gain dB   Result
+============================================  =========  ========  ===============================
+none                                          14.53      8.81
+hv array 7.2 mm, choke 0.23 nH                14.64      7.25      gain lost, network loss 0.87 dB
+hv array 3.6 mm, choke 0.36 nH                14.98      9.64
+quiescent current 9 % higher                  14.33      9.24      compression starts earlier
+VCG raised (diodes of the generator 8 um)     15.35      8.99
+VCG raised (diodes 5 um)                      15.52      9.03
+as above, unit gate resistor halved           15.50      10.11     gain only, K 1.87 at slow
+lv array 1.2 mm, mirror 20:1, diodes 5 um     16.12      8.11      lv Vgs 1.634 V, Vgd 1.640 V
+lv array 1.2 mm, mirror 21:1, diodes 5 um     15.99      8.32      chosen, in_match retuned
+lv array 1.2 mm, mirror 22:1, diodes 5 um     15.87      8.52      pq 76.1 mW, too near 80 mW
+============================================  =========  ========  ===============================
+
+The wider lv array needs less gate swing for the peak current, which keeps the lv gate within 1.6 V at
+the stress step. The higher VCG lowers the hv drop at the peak. With in_match retuned for the larger gate
+the P1dB at slow is 15.84 dBm.
+
+The fix has three costs. At slow and tt the cascode-gate generator asks for more than the rail gives,
+so its output PMOS runs in triode and VCG sits 0.04 to 0.06 V under VDD there; it still tracks the hv
+threshold at fast. The mid node's off level rises with VCG, so at P1dB + 3 dB the lv gate-drain voltage
+reaches 1.83 V at tt and 1.89 V at fast, -20 C, over the 1.6 V of the model card. The locked stress rows
+are held at 85 C, where the figure is 1.49 V at slow and 1.50 V at fast. The typical and cold cases are
+held by a row of the project's own (lv_vgd_typical_cold), which is unmet and listed as pending. The
+quiescent power at fast is 82.9 mW, where no row applies.

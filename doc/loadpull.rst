@@ -5,8 +5,8 @@ The drain load of Saupa is chosen by a transient load-pull of the power cell
 at 5.8 GHz. The cell is the cascode of 20 pa_unit instances (sg13_lv_nmos
 common-source devices under sg13_hv_nmos common-gate devices), and its optimum
 load differs from that of a single thin device because the cascode sets both
-the knee and the drain capacitance. The chosen load is the impedance that the
-L-section of out_match presents at DRN.
+the knee and the drain capacitance. The L-section of out_match presents the
+chosen load at DRN.
 
 Testbench
 ---------
@@ -20,7 +20,7 @@ Part                   Content
 =====================  ==========================================================
 Source                 50 ohm with a drive staircase, through an ideal L-section
                        that is matched to the cell input at each grid point
-Input package          0.5 nH bond, 60 fF pad, DC block, 2 kohm gate feed
+Input package          0.5 nH bond, 60 fF pad, DC block, 1 kohm gate feed
 Cell                   ``power_cell`` from ``cells/power_cell.spice``
 Drain network          out_match without its DC block, so the choke, the 2f0
                        trap, the bypass and the snubber are exactly those of
@@ -28,8 +28,8 @@ Drain network          out_match without its DC block, so the choke, the 2f0
 Tuner                  5 nH and a capacitor in series that together leave X at
                        5.8 GHz, then the load R to the bench ground
 Supply and ground      1 nH from VDD, 50 pH from the chip ground
-Bias                   VG set for 33.5 mA of quiescent stack current, VCG from a
-                       diode-connected hv finger (5 um, 1.1 uA) over 0.9 V
+Bias                   bias_gen as in the amplifier (37.8 mA of quiescent stack
+                       current at tt), with an ideal bypass at the cascode gate
 =====================  ==========================================================
 
 The tuner branch presents R + jX at 5.8 GHz in parallel with the choke and
@@ -38,10 +38,13 @@ drain sees at 2f0 and 3f0 what out_match presents. In the amplifier the
 L-section branch of out_match takes the place of the tuner branch, so the
 chosen grid impedance is what that branch must present at DRN.
 
-Each drive step is held 3 ns (the first 6 ns). The fundamental is taken from the
-voltage across the load resistor over the last 8 whole periods of each step,
-after resampling to 64 points a period. Gain is the load power over the
-available source power. The small-signal gain is that of the -10 dBm step, and
+Each drive step is held 3 ns (the first 6 ns). That is shorter than the gate
+feed's time constant, which is acceptable here because the mean gate voltage
+moves by under 2 mV across the whole drive sweep of the pout bench, whose
+steps are held 22 ns. The fundamental is taken from the voltage across the
+load resistor over the last 8 whole periods of each step, after resampling to
+64 points a period with a cubic spline (``saupa.measure``). Gain is the load
+power over the available source power. The small-signal gain is that of the -10 dBm step, and
 P1dB is the output power at which the gain has fallen 1 dB below it, by linear
 interpolation between steps. Drain efficiency counts the VDD supply alone. The
 peak voltages of the first unit are interpolated between steps at exactly 3 dB
@@ -65,9 +68,9 @@ full      R of 8, 9, 10, 11, 12, 14, 16 and 20 with X of -4, 0 and 4,
 Both grids use the same drive staircase of available power: -10, -6, -3, 0
 and 2 dBm, then 1 dB steps from 4 to 16 dBm.
 
-The short grid runs in CI at every corner in under a minute. The full grid
-takes about six minutes at one corner and is run with
-``signoff sim signoff/saupa.toml loadpull --corner tt -D loadpull_grid=full``.
+The short grid runs in CI at tt in about a minute, where the rows
+loadpull_gain_rise and loadpull_p1db_fall hold the trade below. The full grid
+takes about six minutes at one corner and is run by ``make loadpull``.
 
 Choice of load
 --------------
@@ -83,22 +86,24 @@ DRN includes the loss conductance of the choke and the trap, so it is about
 
 .. results begin
 
+The two tables are written by ``benches/loadpull.py --grid full`` (``make loadpull``).
+
 .. table:: Chosen load (schematic, tt, full grid)
 
    ==========================  ================
    Figure                      Value
    ==========================  ================
-   Load                        12 + j0 ohm
-   P1dB at the load            18.20 dBm
-   Small-signal gain           9.18 dB
-   Input power at P1dB         10.01 dBm
-   Drain efficiency at P1dB    31.2 %
-   Stack current at P1dB       111 mA
-   V2/V1 at the drain at P1dB  0.084
-   Peak drain, P1dB + 3 dB     3.22 V
-   Peak mid node, P1dB + 3 dB  1.00 V
-   Peak lv Vgd, P1dB + 3 dB    1.65 V
-   Peak hv Vds, P1dB + 3 dB    2.34 V
+   Load                        9 + j0 ohm
+   P1dB at the load            19.36 dBm
+   Small-signal gain           9.25 dB
+   Input power at P1dB         11.11 dBm
+   Drain efficiency at P1dB    31.9 %
+   Stack current at P1dB       143 mA
+   V2/V1 at the drain at P1dB  0.087
+   Peak drain, P1dB + 3 dB     3.33 V
+   Peak mid node, P1dB + 3 dB  1.18 V
+   Peak lv Vgd, P1dB + 3 dB    1.89 V
+   Peak hv Vds, P1dB + 3 dB    2.30 V
    ==========================  ================
 
 .. table:: Resistive loads (schematic, tt, full grid)
@@ -106,17 +111,22 @@ DRN includes the loss conductance of the choke and the trap, so it is about
    =======  =========  ==========
    R (ohm)  Gain (dB)  P1dB (dBm)
    =======  =========  ==========
-   8        8.02       18.35
-   9        8.37       18.39
-   10       8.68       18.35
-   11       8.95       18.29
-   12       9.18       18.20
-   14       9.57       17.91
-   16       9.88       17.59
-   20       10.34      16.91
+   8        8.90       19.51
+   9        9.25       19.36
+   10       9.55       19.17
+   11       9.81       18.99
+   12       10.04      18.74
+   14       10.41      18.27
+   16       10.71      17.79
+   20       11.14      16.78
    =======  =========  ==========
 
 .. results end
+
+The L-section of out_match was sized for 12 ohm, the choice of an earlier run
+of this grid with the plan's bias (33.5 mA and VCG 0.9 V over the hv
+threshold). With the present bias the rule picks 9 ohm, which gives 0.6 dB more
+P1dB and 0.8 dB less gain at the tuner. out_match has not been moved to it.
 
 Contours
 --------

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed once before any design work. Each finding below is a failing case worked through
+the plan by hand, with the fix that the design carries and the run that covers it. Figures are from the
+schematic at tt unless a corner is named; the benches are those of ``signoff/saupa.toml`` and each was
+run with ``signoff sim signoff/saupa.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - R1
+     - A 1 mm cascode at VCG = VDD passes only 100 to 150 mA at slow, 85 C, and the missing knee
+       leaves the output power under 15 dBm.
+     - serious
+     - VCG comes from the tracking generator and the hv array is 4.8 mm, wider than the planned 2.0 to
+       2.5 mm, which passed only 165 mA.
+     - ``dciv`` at slow: 289 mA at 0.6 V across the stack (row knee_current, at least 250 mA).
+   * - R2
+     - A 12 to 20 ohm load is above what the supply can swing at slow.
+     - serious
+     - Drain load near 10 ohm, chosen by load-pull with out_match's own harmonic terminations.
+     - ``loadpull``: at tt, 8 ohm gives 19.51 dBm and 8.90 dB, 20 ohm gives 16.79 dBm and 11.14 dB, at the tuner plane; out_match presents 10.6 + j0.5 ohm (``drain_z``)
+   * - R3
+     - The gain budget left out the degeneration of the 50 pH ground and the pole at the mid node,
+       which gives about 6 dB of S21 at slow.
+     - serious
+     - Both terms in the budget, 37.8 mA of quiescent current, and a gate resistance lowered once the
+       cascode gate was made stiff (doc/failures.rst).
+     - ``sparam``: 10.12 dB at tt, 8.61 dB at slow
+   * - R4
+     - The drain capacitance is no short at 2f0, so the second harmonic deepens the trough and
+       raises the drain peak.
+     - serious
+     - Series L-C trap at DRN resonant at 11.6 GHz, damped by 3.8 ohm.
+     - ``drain_z``: |Z(DRN)| is 4.2 ohm at 11.6 GHz at tt (6.1 ohm at slow); ``pout``: V2/V1 at the drain at the P1dB step is -28.9 dBc at tt and -22.0 dBc at slow
+   * - R5
+     - With VCG = VDD at fast, 85 C, 2.0 V the mid node's off level is 1.2 to 1.4 V and lv Vgd
+       reaches 1.7 to 1.9 V.
+     - serious
+     - VCG from a diode-connected hv device over two lv diodes, which tracks the hv threshold at fast.
+       At slow and tt the rail limits it to 0.04 to 0.06 V under VDD.
+     - ``pout`` at fast, 85 C: lv Vgd 1.50 V, hv Vds 2.06 V, mid node peak 1.29 V at the stress step; the mid node's off level is higher than planned because VCG was raised for P1dB (doc/failures.rst)
+   * - R6
+     - A reference stuck at zero passes start-up and quiescent power, because its current is already
+       at its final value.
+     - serious
+     - ``idle`` prints no start_us when the final stack current is under 11 mA.
+     - ``tests/faults/startup_removed.patch`` applied to a copy, ``idle`` at tt: no start_us at 27 C and -20 C, so the row startup fails; at 85 C the reference starts from leakage after 1.98 us
+   * - R7
+     - Two planned faults could pass: netgen merges fingers, and a small gate resistor leaves K near 3.
+     - moderate
+     - replica_width changes the total width by 10 %; the circuit faults are startup_removed and
+       output_cap_slip.
+     - Not built yet: the faults are listed in ``signoff/pending``.
+   * - R8
+     - In power-down, or with VDD before VBIAS, the hv device holds the lv drain at 1.56 to 1.6 V.
+     - moderate
+     - VCG is pulled down with EN low and held low by 150 kohm while VBIAS is absent.
+     - ``idle``: peak lv Vds 1.15 V at tt, 1.11 V at slow, 1.19 V at fast (row lv_vds_sleep, at most 1.5 V)
+   * - R9
+     - A true choke of 2 to 3 nH with Q = 20 drops 0.2 to 0.3 V at the P1dB current.
+     - moderate
+     - The choke is 0.30 nH and resonates the drain, with 40 pF of bypass at its cold end.
+     - ``pout`` at slow: mean drain 0.051 V under VDD at the P1dB step (0.064 V at tt)
+   * - R10
+     - With 100 units a pout run takes 11 to 23 minutes, past the 30 minute aim of CI.
+     - moderate
+     - 20 units, 2 dB steps below compression and 0.5 dB steps across it.
+     - one pout run takes about 5 minutes on one core; the whole ``signoff run`` took 6.2 minutes on 6 cores
+   * - R11
+     - The gate-feed figures contradict each other.
+     - moderate
+     - RFEED is 1 kohm. With the 6.5 pF that in_match and the cell place on RFG the time constant
+       is 6.5 ns, and every drive step of ``pout`` is held 22 ns.
+     - ``.ac`` of a copy of pa_core with a probe in the feed, run once by hand: the feed takes
+       1.41 % of the RF input current at 5.8 GHz (1.35 % at slow, 1.48 % at fast). ``pout`` prints
+       the mean VG of every step.
+   * - C1
+     - The binding rows sit in a configuration of kind models. If that configuration judged only the
+       schematic, layout capacitance at the mid node and gate could take the gain under 7 dB while
+       the row still passed.
+     - serious
+     - Not built yet. When pa_core is drawn it is listed in ``signoff/saupa.toml`` with its layout and
+       ``parasitics = "c"``, so every bench that instantiates it simulates the extracted core with the
+       matching networks reattached, and it gets a configuration of kind analog of its own for DRC
+       and LVS.
+     - Listed in ``signoff/pending`` (extracted_binding_rows).
