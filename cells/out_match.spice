@@ -1,5 +1,3 @@
-* the ground port is VSS because ngspice ties any node named gnd, even a
-* subcircuit port, to the bench ground and so bypasses the ground bond
 .subckt out_match DRN RFOUT VDD VSS
 * choke, resonates the drain and the trap at f0, kept short for its dc drop
 Lchoke VDD choke 0.30n

@@ -130,3 +130,22 @@ reaches 1.83 V at tt and 1.89 V at fast, -20 C, over the 1.6 V of the model card
 are held at 85 C, where the figure is 1.49 V at slow and 1.50 V at fast. The typical and cold cases are
 held by a row of the project's own (lv_vgd_typical_cold), which is unmet and listed as pending. The
 quiescent power at fast is 82.9 mW, where no row applies.
+
+lv gate-drain voltage at tt and cold
+------------------------------------
+
+After the P1dB fix the lv gate-drain voltage at P1dB + 3 dB is 1.83 V at tt and 1.89 V at fast, -20 C
+(row lv_vgd_typical_cold, at most 1.6 V). The mid node's off level follows VCG, and the drive 3 dB past
+the higher P1dB of these corners pulls the gate further under ground. Before the fix, with VCG 0.87 to
+0.97 V over the hv threshold, the figures were 1.59 V and 1.53 V, but the P1dB at slow was 14.48 dBm.
+
+==========================================  ==========  ==========  ==============
+Attempt                                     tt          fast        P1dB at slow
+==========================================  ==========  ==========  ==============
+diodes of the generator 5 um (present)      1.83 V      1.89 V      15.84 dBm
+diodes 10 um (VCG 1.79 V at tt)             1.76 V      1.76 V      15.57 dBm
+==========================================  ==========  ==========  ==============
+
+Narrowing the gap by the diode width alone trades the slow P1dB almost one for one against the cold and
+typical stress. The row wants VCG high when hot and lower at 27 C and -20 C, which points to a cascode
+gate with a positive temperature coefficient. The row stays pending.
