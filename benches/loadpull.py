@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from saupa.measure import MeasurementError, interpolate_at, mean_over, p1db, phasor
+from saupa.measure import MeasurementError, dbm, interpolate_at, mean_over, p1db, phasor
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 5.8e9
@@ -201,8 +201,7 @@ def measure(r, x, wave, log):
         pout = abs(fundamental) ** 2 / (2 * r)
         steps.append({
             "pin": pin,
-            "pout": 10 * math.log10(pout / 1e-3),
-            "gain": 10 * math.log10(pout / 1e-3) - pin,
+            "pout": float(dbm(pout)),
             "current": current,
             "de": 100 * pout / (vdd * current),
             "drain_peak": float(np.max((drn - vss)[inside])),
@@ -223,10 +222,9 @@ def measure(r, x, wave, log):
     def past_p1db(key):
         # stress at exactly 3 dB of drive past the input P1dB, between steps
         target = pin_p1db + 3
-        pins = [step["pin"] for step in steps]
         if target > pins[-1]:
             return float("nan")
-        return float(np.interp(target, pins, [step[key] for step in steps]))
+        return interpolate_at(pins, [step[key] for step in steps], target)
 
     return {
         "r": r, "x": x, "steps": steps,
