@@ -54,7 +54,8 @@ XMvcgoff VCG en_bar VSS VSS sg13_hv_nmos w=2u l=0.45u
 * bias rail decoupling
 * 10 pF with 2 ohm holds VBIAS to the local ground, which bounces 0.1 V with the rf current in the 50 pH
 * downbonds, so no lv device sees the bounce on top of 1.32 V
-XCvbias VBIAS vbias_decouple cap_cmim w=80u l=80u
+XCvbias1 VBIAS vbias_decouple cap_cmim w=56.57u l=56.57u
+XCvbias2 VBIAS vbias_decouple cap_cmim w=56.57u l=56.57u
 XRvbias vbias_decouple VSS VSS rppd w=40u l=0.5u
 
 * wire estimate

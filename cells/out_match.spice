@@ -16,19 +16,22 @@ Lshunt RFOUT shunt 0.876n
 Rshunt shunt VSS 1.513
 
 * supply bypass, 40 pF so the snubber costs little at f0
-XCbypass1 VDD VSS cap_cmim w=82u l=82u
-XCbypass2 VDD VSS cap_cmim w=82u l=82u
-XCbypass3 VDD VSS cap_cmim w=82u l=82u
-XCbypass4 VDD VSS cap_cmim w=82u l=82u
+XCbypass1 VDD VSS cap_cmim w=73.34u l=73.34u
+XCbypass2 VDD VSS cap_cmim w=73.34u l=73.34u
+XCbypass3 VDD VSS cap_cmim w=73.34u l=73.34u
+XCbypass4 VDD VSS cap_cmim w=73.34u l=73.34u
+XCbypass5 VDD VSS cap_cmim w=73.34u l=73.34u
 
 * snubber, 5 ohm and 60 pF damp the 1 nH supply bond against the bypass
 XRsnub VDD snub VSS rppd w=40u l=0.5u b=0
-XCsnub1 snub VSS cap_cmim w=82u l=82u
-XCsnub2 snub VSS cap_cmim w=82u l=82u
-XCsnub3 snub VSS cap_cmim w=82u l=82u
-XCsnub4 snub VSS cap_cmim w=82u l=82u
-XCsnub5 snub VSS cap_cmim w=82u l=82u
-XCsnub6 snub VSS cap_cmim w=82u l=82u
+XCsnub1 snub VSS cap_cmim w=71.02u l=71.02u
+XCsnub2 snub VSS cap_cmim w=71.02u l=71.02u
+XCsnub3 snub VSS cap_cmim w=71.02u l=71.02u
+XCsnub4 snub VSS cap_cmim w=71.02u l=71.02u
+XCsnub5 snub VSS cap_cmim w=71.02u l=71.02u
+XCsnub6 snub VSS cap_cmim w=71.02u l=71.02u
+XCsnub7 snub VSS cap_cmim w=71.02u l=71.02u
+XCsnub8 snub VSS cap_cmim w=71.02u l=71.02u
 
 * wire estimate
 Cwire_drn DRN VSS 20f

@@ -6,16 +6,20 @@ Xcell RFG DRN VCG VSS power_cell
 * 1.0 kohm: 6.5 ns with the 6.5 pF that in_match and the cell put on RFG, and 1.4 % of the rf input current
 XRfeed VG RFG VSS rppd w=1u l=3.58u
 
-* cascode gate bypass, one branch for every five units
+* cascode gate bypass, one branch for every five units, each of two devices for rule MIM.g
 * 48 pF and 0.25 ohm in all: the hv gates draw over 0.1 A of rf current near p1db, and a softer
 * cascode gate costs 2.5 dB of gain and 3 dB of p1db
-XCbypass1 VCG bypass1 cap_cmim w=90u l=90u
+XCbypass1a VCG bypass1 cap_cmim w=63.64u l=63.64u
+XCbypass1b VCG bypass1 cap_cmim w=63.64u l=63.64u
 XRbypass1 bypass1 VSS VSS rppd w=200u l=0.5u
-XCbypass2 VCG bypass2 cap_cmim w=90u l=90u
+XCbypass2a VCG bypass2 cap_cmim w=63.64u l=63.64u
+XCbypass2b VCG bypass2 cap_cmim w=63.64u l=63.64u
 XRbypass2 bypass2 VSS VSS rppd w=200u l=0.5u
-XCbypass3 VCG bypass3 cap_cmim w=90u l=90u
+XCbypass3a VCG bypass3 cap_cmim w=63.64u l=63.64u
+XCbypass3b VCG bypass3 cap_cmim w=63.64u l=63.64u
 XRbypass3 bypass3 VSS VSS rppd w=200u l=0.5u
-XCbypass4 VCG bypass4 cap_cmim w=90u l=90u
+XCbypass4a VCG bypass4 cap_cmim w=63.64u l=63.64u
+XCbypass4b VCG bypass4 cap_cmim w=63.64u l=63.64u
 XRbypass4 bypass4 VSS VSS rppd w=200u l=0.5u
 
 * wire estimate
