@@ -58,8 +58,4 @@ XCvbias1 VBIAS vbias_decouple cap_cmim w=56.57u l=56.57u
 XCvbias2 VBIAS vbias_decouple cap_cmim w=56.57u l=56.57u
 XRvbias vbias_decouple VSS VSS rppd w=40u l=0.5u
 
-* wire estimate
-Cwire_vg VG VSS 20f
-Cwire_pgate pgate VSS 10f
-Cwire_vcg VCG VSS 30f
 .ends

@@ -22,8 +22,4 @@ XCbypass4a VCG bypass4 cap_cmim w=63.64u l=63.64u
 XCbypass4b VCG bypass4 cap_cmim w=63.64u l=63.64u
 XRbypass4 bypass4 VSS VSS rppd w=200u l=0.5u
 
-* wire estimate
-Cwire_rfg RFG VSS 50f
-Cwire_drn DRN VSS 100f
-Cwire_vcg VCG VSS 50f
 .ends

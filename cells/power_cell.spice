@@ -20,8 +20,4 @@ X18 G D CG S pa_unit
 X19 G D CG S pa_unit
 X20 G D CG S pa_unit
 
-* wire estimate
-Cwire_g G S 30f
-Cwire_d D S 40f
-Cwire_cg CG S 30f
 .ends
