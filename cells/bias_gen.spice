@@ -57,5 +57,4 @@ XMvcgoff VCG en_bar VSS VSS sg13_hv_nmos w=2u l=0.45u
 XCvbias1 VBIAS vbias_decouple cap_cmim w=56.57u l=56.57u
 XCvbias2 VBIAS vbias_decouple cap_cmim w=56.57u l=56.57u
 XRvbias vbias_decouple VSS VSS rppd w=40u l=0.5u
-
 .ends

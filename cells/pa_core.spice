@@ -21,5 +21,4 @@ XRbypass3 bypass3 VSS VSS rppd w=200u l=0.5u
 XCbypass4a VCG bypass4 cap_cmim w=63.64u l=63.64u
 XCbypass4b VCG bypass4 cap_cmim w=63.64u l=63.64u
 XRbypass4 bypass4 VSS VSS rppd w=200u l=0.5u
-
 .ends

@@ -19,5 +19,4 @@ X17 G D CG S pa_unit
 X18 G D CG S pa_unit
 X19 G D CG S pa_unit
 X20 G D CG S pa_unit
-
 .ends
