@@ -1,17 +1,22 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+JOBS ?= 6
+TYPICAL_BENCHES := sparam function pout idle dciv drain_z
 
-.PHONY: setup typical test pytest signoff loadpull
+.PHONY: setup typical test pytest signoff loadpull crossings layout
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest
 	$(PYTHON) -m pip install --quiet --no-deps -e .
 
+# every bench at one corner and 27 c, side by side: a missed row is reported and the run goes on,
+# but a bench that gives no figure stops it
 typical: setup
-	@for bench in sparam function pout idle; do \
-		signoff sim signoff/saupa.toml $$bench --corner $(CORNER) --out build/typical/$$bench -j 1 || exit 1; \
-	done
+	@mkdir -p build
+	@signoff sim signoff/saupa.toml $(TYPICAL_BENCHES) --corner $(CORNER) --at temp=27 --samples 0 \
+		--out build/typical -j $(JOBS) 2>&1 | tee build/typical.log; \
+	if grep -q "not measured" build/typical.log; then echo "make typical: a bench gave no figure"; exit 1; fi
 
 pytest: setup
 	$(PYTHON) -m pytest -q
@@ -27,3 +32,7 @@ test: pytest signoff
 
 loadpull: setup
 	signoff sim signoff/saupa.toml loadpull --corner $(CORNER) -D loadpull_grid=full --out build/loadpull -j 1
+
+# the crossings of the specification's ranges, outside ci; writes the table of doc/corners.rst
+crossings: setup
+	$(PYTHON) benches/crossings.py --jobs 4
