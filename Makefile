@@ -36,3 +36,14 @@ loadpull: setup
 # the crossings of the specification's ranges, outside ci; writes the table of doc/corners.rst
 crossings: setup
 	$(PYTHON) benches/crossings.py --jobs 4
+
+# the drawn core, its wire loads and picture, and the netlist that benches simulate; a layout that does
+# not match its schematic leaves no netlist, so signoff run reports the mismatch rather than the build
+layout:
+	rm -f build/layout/pa_core.spice
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+	-signoff extract signoff/pa_core.toml pa_core -D extracted= --to build/layout/magic --out build/layout/extract -j 1
+	if [ -f build/layout/magic/pa_core.spice ]; then \
+		$(PYTHON) layout/merge_fingers.py build/layout/magic/pa_core.spice build/layout/pa_core.spice \
+			--probe xcell.x1.mid xcell.x10.mid xcell.x20.mid; fi
