@@ -12,7 +12,7 @@ setup:
 
 # every bench at one corner and 27 c, side by side: a missed row is reported and the run goes on,
 # but a bench that gives no figure stops it
-typical: setup
+typical: setup layout
 	@mkdir -p build
 	@signoff sim signoff/saupa.toml $(TYPICAL_BENCHES) --corner $(CORNER) --at temp=27 --samples 0 \
 		--out build/typical -j $(JOBS) 2>&1 | tee build/typical.log; \
@@ -21,7 +21,7 @@ typical: setup
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -30,11 +30,11 @@ signoff: setup
 test: pytest signoff
 	@echo "signoff pending list:"; cat signoff/pending
 
-loadpull: setup
+loadpull: setup layout
 	signoff sim signoff/saupa.toml loadpull --corner $(CORNER) -D loadpull_grid=full --out build/loadpull -j 1
 
 # the crossings of the specification's ranges, outside ci; writes the table of doc/corners.rst
-crossings: setup
+crossings: setup layout
 	$(PYTHON) benches/crossings.py --jobs 4
 
 # the drawn core, its wire loads and picture, and the netlist that benches simulate; a layout that does

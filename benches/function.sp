@@ -4,6 +4,7 @@ saupa whole amplifier from enable at -10 dBm
 .include cells/power_cell.spice
 .include cells/bias_gen.spice
 .include cells/pa_core.spice
+.include cells/pa_core_wires.spice
 .include cells/in_match.spice
 .include cells/out_match.spice
 .include cells/saupa.spice

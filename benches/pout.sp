@@ -4,6 +4,7 @@ saupa output power, efficiency and device stress at 5.8 GHz
 .include cells/power_cell.spice
 .include cells/bias_gen.spice
 .include cells/pa_core.spice
+.include cells/pa_core_wires.spice
 .include cells/in_match.spice
 .include cells/out_match.spice
 .include cells/saupa.spice

@@ -30,7 +30,9 @@ def main():
     devices = transistors(netlist)
     if not devices:
         raise MeasurementError("no kit transistor found in the netlist")
-    top = ["time", "v(level)", "v(load)", "v(supply)", "i(vsupply)", "v(xdut.drn)", "v(xdut.rfg)"]
+    mids = [f"v(xdut.xcore.xcell.x{unit}.mid)" for unit in (1, 10, 20)]
+    top = ["time", "v(level)", "v(load)", "v(supply)", "i(vsupply)", "v(xdut.drn)", "v(xdut.array_drn)", "v(xdut.rfg)",
+           "v(chipgnd)"] + mids
     vectors = read_raw(folder / "pout.raw", top + terminals(devices))
 
     time = vectors["time"]
@@ -41,8 +43,9 @@ def main():
         begin = stop - SETTLED
         pout = dbm(fundamental_power(time, vectors["v(load)"], FREQUENCY, LOAD, begin, stop))
         power_dc = mean_over(time, current * supply, FREQUENCY, begin, stop)
-        drain = phasor(time, vectors["v(xdut.drn)"], FREQUENCY, begin, stop)
-        second = phasor(time, vectors["v(xdut.drn)"], FREQUENCY, begin, stop, harmonic=2)
+        # the second harmonic at the array's own drains, inside the bus inductance
+        drain = phasor(time, vectors["v(xdut.array_drn)"], FREQUENCY, begin, stop)
+        second = phasor(time, vectors["v(xdut.array_drn)"], FREQUENCY, begin, stop, harmonic=2)
         table.append(dict(pin=level, pout=pout, de=100 * 10 ** (pout / 10) * 1e-3 / power_dc, start=start, stop=stop,
                           vg=mean_over(time, vectors["v(xdut.rfg)"], FREQUENCY, begin, stop),
                           drain_mean=mean_over(time, vectors["v(xdut.drn)"], FREQUENCY, begin, stop),
@@ -64,14 +67,14 @@ def main():
     stress = past[0]
     mask = (time >= stress["start"]) & (time <= stress["stop"])
     peaks = peak_stress(vectors, devices, mask)
-    cell = [device for device in devices if ".xcell." in device[0]]
-    mid_peak = peak_stress(vectors, cell, mask)["lv_vds"][0]
+    ground = vectors["v(chipgnd)"][mask]
+    mid_peak = max(float(np.max(vectors[name][mask] - ground)) for name in mids)
 
     print(f"p1db_dbm = {pout_1db:.3f}")
     print(f"p1db_in_dbm = {pin_1db:.3f}")
     print(f"gain_ss_db = {gain_ss:.3f}")
     print(f"de_p1db_pct = {de_1db:.2f}")
-    print(f"drn_h2_p1db_dbc = {nearest['h2']:.2f}")
+    print(f"array_h2_p1db_dbc = {nearest['h2']:.2f}")
     print(f"choke_drop_p1db_v = {float(supply[-1]) - nearest['drain_mean']:.4f}")
     print(f"stress_pin_dbm = {stress['pin']:.2f}")
     print(f"cell_mid_peak_v = {mid_peak:.4f}")

@@ -4,6 +4,7 @@ saupa small-signal s-parameters from 0.5 to 20 GHz
 .include cells/power_cell.spice
 .include cells/bias_gen.spice
 .include cells/pa_core.spice
+.include cells/pa_core_wires.spice
 .include cells/in_match.spice
 .include cells/out_match.spice
 .include cells/saupa.spice

@@ -396,6 +396,7 @@ for name, (upper, lower, shared) in buses.items():
     print(f"{name} path: {inductance * 1000:.2f} pH, {resistance * 1000:.2f} mohm")
 
 with open(f"{OUT}/pa_core_wires.spice", "w") as deck:
+    deck.write("* written by layout/pa_core.py (make layout) from the drawn drain and ground buses\n")
     deck.write(".subckt pa_core_wires ARRAY_DRN DRN ARRAY_VSS VSS\n")
     for name, port, array in (("drain", "DRN", "ARRAY_DRN"), ("ground", "VSS", "ARRAY_VSS")):
         inductance, resistance = wires[name]
