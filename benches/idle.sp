@@ -4,6 +4,7 @@ saupa idle bench with rail ramps, enable edges and power-down
 .include cells/power_cell.spice
 .include cells/bias_gen.spice
 .include cells/pa_core.spice
+.include cells/pa_core_wires.spice
 .include cells/in_match.spice
 .include cells/out_match.spice
 .include cells/saupa.spice
@@ -126,7 +127,20 @@ let mid_ab = (mid_a + mid_b + abs(mid_a - mid_b))/2
 let mid_peak = (mid_ab + mid_c + abs(mid_ab - mid_c))/2
 let sleep_first = vecmax(mid_peak[at_5u, at_9u])
 let sleep_second = vecmax(mid_peak[at_12u, at_18u])
-let lv_vds_sleep_peak_v = (sleep_first + sleep_second + abs(sleep_first - sleep_second))/2
+let sleep_peak = (sleep_first + sleep_second + abs(sleep_first - sleep_second))/2
+
+* from each enable rise until the stack current has settled
+let settled_ramp = at_1u + floor(settle_ramp/2n)
+let settled_wake = at_9u + floor(settle_wake/2n)
+let settled_vdd_first = at_18u + floor(settle_vdd_first/2n)
+let waking_ramp = vecmax(mid_peak[0, settled_ramp])
+let waking_wake = vecmax(mid_peak[at_9u, settled_wake])
+let waking_vdd_first = vecmax(mid_peak[at_18u, settled_vdd_first])
+let waking_peak = (waking_ramp + waking_wake + abs(waking_ramp - waking_wake))/2
+let waking_peak = (waking_peak + waking_vdd_first + abs(waking_peak - waking_vdd_first))/2
+echo "lv_vds_asleep_v = $&sleep_peak"
+echo "lv_vds_waking_v = $&waking_peak"
+let lv_vds_sleep_peak_v = (sleep_peak + waking_peak + abs(sleep_peak - waking_peak))/2
 echo "lv_vds_sleep_peak_v = $&lv_vds_sleep_peak_v"
 .endc
 .end

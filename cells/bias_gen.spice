@@ -10,7 +10,6 @@ XMinvn2 en_buf en_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
 * large pairs, because reference mismatch moves the stack current one for one
 XMref1 ngate ngate VSS VSS sg13_lv_nmos w=16u l=2u ng=4
 XMref2 pgate ngate rsource VSS sg13_lv_nmos w=64u l=2u ng=16
-* 2.4 kohm gives 41 uA at tt
 XRref rsource VSS VSS rppd w=1u l=9u
 XMref3 pgate pgate VBIAS VBIAS sg13_lv_pmos w=16u l=1u ng=4
 XMref4 ngate pgate VBIAS VBIAS sg13_lv_pmos w=16u l=1u ng=4
@@ -21,14 +20,31 @@ XMpullup kick en_bar VBIAS VBIAS sg13_lv_pmos w=0.5u l=10u
 XMkickoff kick en_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMstart pgate kick ngate VSS sg13_lv_nmos w=1u l=0.5u
 
-* reference off
+* threshold reference
+* XMvt1 runs in weak inversion, so its gate-source voltage falls with temperature and rises with the
+* threshold corner, against the rppd corner
+XMvt1 follow vth VSS VSS sg13_lv_nmos w=30u l=2u ng=6
+XRvt vth VSS VSS rppd w=1u l=18u
+* wide, so the PMOS pair keeps its headroom with VBIAS at 1.08 V
+XMvt2 pvt follow vth VSS sg13_lv_nmos w=160u l=0.5u ng=32
+XMvt3 pvt pvt VBIAS VBIAS sg13_lv_pmos w=32u l=1u ng=4
+XMvt4 follow pvt VBIAS VBIAS sg13_lv_pmos w=32u l=1u ng=4
+* a trickle from the constant-gm reference starts this loop
+XMvtstart pvt ngate VSS VSS sg13_lv_nmos w=1u l=4u
+
+* references off
 XMngateoff ngate en_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMpgateoff pgate en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
+XMfollowoff follow en_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMpvtoff pvt en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 
 * gate bias replica
-* 21 times the reference branch for 37.8 mA in the stack at tt, a little over 20 times so the drive at
-* P1dB + 3 dB is lower, and short of 22 times, which brings pq over mismatch near 80 mW
-XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=336u l=1u ng=84
+* 60 % of the replica current at tt comes from the constant-gm reference, which rises with temperature,
+* and the rest from the threshold reference, which falls; the stack then carries 27 mA at slow, -20 C
+* and 51 mA at fast, 85 C, because with less current hot the gain expands, the input P1dB rises and
+* the lv gate-drain voltage at P1dB + 3 dB exceeds 1.6 V at fast
+XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=200u l=1u ng=50
+XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=136u l=1u ng=17
 * 12 unit fingers against 480 in the power cell, whose mid node sits about 0.2 V above VG and so draws
 * about 8 % more than the ratio gives
 XMreplica VG VG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=12
@@ -36,17 +52,20 @@ XCvg VG VSS cap_cmim w=50u l=50u
 XMvgoff VG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * cascode gate
-XMsink sink ngate VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+* about 0.3 mA charges the 48 pF bypass in 0.3 us; the source follows the constant-gm reference, so VCG
+* never leads VG
+XMsink sink ngate VSS VSS sg13_lv_nmos w=12u l=2u ng=3
 XMsinkcasc pmaster en_buf sink VSS sg13_hv_nmos w=10u l=0.45u
-* the source PMOS is wide because it has at most 0.12 V of headroom
-XMpmaster pmaster pmaster VDD VDD sg13_hv_pmos w=20u l=1u ng=2
-XMpout VCG pmaster VDD VDD sg13_hv_pmos w=100u l=1u ng=10
-* an hv diode over two narrow lv diodes, so VCG tracks the cascode threshold at fast
-* at slow and tt the stack asks for more than the rail gives, so XMpout runs in triode and VCG sits
-* 0.04 to 0.06 V under VDD, and the extra cascode overdrive is worth about 1 dB of P1dB at slow
-XMhvdiode VCG VCG fixed VSS sg13_hv_nmos w=50u l=0.45u ng=10
-XMfixedupper fixed fixed fixed_mid VSS sg13_lv_nmos w=5u l=1u ng=2
-XMfixedlower fixed_mid fixed_mid VSS VSS sg13_lv_nmos w=5u l=1u ng=2
+XMpmaster pmaster pmaster VDD VDD sg13_hv_pmos w=40u l=0.5u ng=4
+XMpout VCG pmaster VDD VDD sg13_hv_pmos w=400u l=0.5u ng=40
+* shunt clamp at the sense current's drop across XRclamp plus the gate-source voltage of XMclamp
+* the constant-gm share of the sense current lifts the level with temperature (1.62 V at fast, -20 C,
+* 1.73 V at tt, 1.82 V at fast, 85 C); below the level the clamp draws only the sense current, so with
+* 1.8 V of supply VCG sits within 0.05 V of VDD
+XRclamp VCG clamp VSS rppd w=0.5u l=90u
+XMclampptat clamp ngate VSS VSS sg13_lv_nmos w=4u l=2u
+XMclampvt clamp vth VSS VSS sg13_lv_nmos w=4u l=2u
+XMclamp VCG clamp VSS VSS sg13_hv_nmos w=80u l=0.45u ng=16
 * 150 kohm holds VCG low while VDD rises before VBIAS, when no switch has gate drive
 XRvcgpull VCG VSS VSS rppd w=0.5u l=300u
 XMvcgoff VCG en_bar VSS VSS sg13_hv_nmos w=2u l=0.45u

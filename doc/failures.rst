@@ -142,10 +142,78 @@ the higher P1dB of these corners pulls the gate further under ground. Before the
 ==========================================  ==========  ==========  ==============
 Attempt                                     tt          fast        P1dB at slow
 ==========================================  ==========  ==========  ==============
-diodes of the generator 5 um (present)      1.83 V      1.89 V      15.84 dBm
+diodes of the generator 5 um                1.83 V      1.89 V      15.84 dBm
 diodes 10 um (VCG 1.79 V at tt)             1.76 V      1.76 V      15.57 dBm
+shunt clamp rising with temperature         1.567 V     1.577 V     15.41 dBm
 ==========================================  ==========  ==========  ==============
 
 Narrowing the gap by the diode width alone trades the slow P1dB almost one for one against the cold and
 typical stress. The row wants VCG high when hot and lower at 27 C and -20 C, which points to a cascode
-gate with a positive temperature coefficient. The row stays pending.
+gate with a positive temperature coefficient.
+
+The third attempt is that gate. The cascode-gate source now works into a shunt clamp whose level rises
+with temperature (1.62 V at fast, -20 C, 1.73 V at tt, 1.82 V at fast, 85 C), while a 1.8 V supply still
+holds VCG within 0.05 V of the rail when hot (Soft cascode-gate clamp, below). With the new stack current
+the input P1dB at tt is 8.25 dBm and the stress step 11.5 dBm, against 12.5 dBm before. The row is met
+on the schematic with 0.02 to 0.03 V of margin. These figures, and the P1dB at slow in the last row, come
+from the benches that carry the drawn core's bus inductance, which alone moves the P1dB at slow of the
+former bias from 15.84 to 15.37 dBm. The P1dB at tt is 17.31 dBm, under the 18 dBm stretch.
+
+Constant-gm reference on the unit's fingers
+-------------------------------------------
+
+To hold the gm of the power cell rather than that of long devices, the reference pair was rebuilt from the
+cell's 2.5 um fingers, with the replica itself as the diode of the loop. The stack current then ran from
+25.9 mA at slow, -20 C to 56.6 mA at fast, 85 C and 1.8 V, against 40.3 mA at tt, which is no narrower than
+the long pair gave. The 0.13 um pair has a strong drain-induced barrier lowering, and the PMOS mirror into
+the replica sees its drain-source voltage change with VBIAS, so the current rose 21 % from 1.08 to 1.32 V of
+VBIAS. A cascode on the resistor-side device left the spread as it was (18.8 to 45.9 mA). The short pair was
+dropped, and the replica is fed from two long-channel references instead (below).
+
+Threshold reference squeezed by the bias rail
+---------------------------------------------
+
+The first threshold-referenced source, in which the gate-source voltage of a weak-inversion device stands
+across an rppd, put the follower's gate within 0.07 V of VBIAS at slow. The PMOS that feeds the
+weak-inversion device ran in triode, and the current moved 19 % between 1.08 and 1.2 V of VBIAS. A follower
+of 160 um at 0.5 um length, whose gate-source voltage is near 0.45 V, and 8 um PMOS fingers brought the
+change to 2 %.
+
+Power-down current of the threshold reference
+---------------------------------------------
+
+The first power-down switch of the threshold reference held its resistor node low. The 160 um follower,
+whose gate floated high with EN low, overpowered it and pulled the reference's PMOS gate down, so 2.8 mA
+flowed from the rails with EN low. The switch now holds the follower's gate, and the power-down current is
+0.1 uA at tt.
+
+lv gate-drain voltage at fast, 85 C with a flat stack current
+-------------------------------------------------------------
+
+The threshold reference alone held the stack current between 33.2 and 41.7 mA over every corner and
+temperature. S21 at slow, -20 C rose to 9.97 dB, and at fast, 85 C and 1.8 V the P1dB rose to 16.68 dBm
+with 23.9 % drain efficiency. At fast, 85 C and 2.0 V, however, the lv gate-drain voltage at P1dB + 3 dB
+was 2.07 V against 1.6 V. With 40 mA instead of 59.5 mA the gain expands further before it compresses, the
+input P1dB rises to 9.1 dBm (6.9 dBm with 50 mA), and the stress step at 12.5 dBm drives the gate to
+-0.74 V while the mid node peaks at 1.33 V. The replica is now fed about 60 % from the constant-gm reference, which rises
+with temperature, and 40 % from the threshold reference, so the stack carries about 50 mA at fast, 85 C.
+The figure there fell to 1.52 V, and the P1dB at fast, 85 C and 1.8 V to 15.44 dBm.
+
+Soft cascode-gate clamp
+-----------------------
+
+A stack of diodes as the load of the cascode-gate source conducts well below its nominal level. With three
+times the former current, for a faster wake-up, and the diodes scaled with it, VCG sat 0.12 V under a
+1.8 V supply at fast, 85 C and 0.06 V under it at slow, and the P1dB at slow fell to 15.55 dBm. A single
+narrow hv diode with a positive temperature coefficient did worse, because its current from the threshold
+reference falls when hot (1.64 to 1.70 V at slow). The load is now a shunt hv device whose gate is driven
+from VCG through an rppd carrying a small sense current. Below its level the clamp draws only the sense
+current, so the source PMOS reaches the rail.
+
+The first sense element was an hv diode. It made the clamp level follow the hv threshold, so at slow the
+level stood well above the supply and VCG reached 1.778 V, and the lv gate-drain voltage at slow, 85 C was
+1.590 V at P1dB + 3 dB, with no margin to 1.6 V. An rppd with a sense current taken partly from each
+reference replaced it. The constant-gm share makes the drop rise with temperature and fall with the rppd
+corner, which offsets the hv threshold's spread, so VCG is 1.761 V at slow, where the supply limits it,
+and 1.824 V at fast, 85 C. With the drawn core's bus inductance now in the benches, the lv gate-drain
+voltage at slow, 85 C is 1.410 V.
