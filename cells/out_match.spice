@@ -3,11 +3,11 @@
 Lchoke VDD choke 0.30n
 Rchoke choke DRN 0.518
 
-* 2f0 trap, 0.43 pF resonant with 0.437 nH at 11.6 GHz
-Ltrap DRN trap 0.437n
-Rtrap trap trap_r 0.755
-* 3.8 ohm damps the drain resonance near 10 GHz, where the shared 50 pH ground pulls K under 1
-XRtrap trap_r trap_c VSS rppd w=52u l=0.5u b=0
+* 2f0 trap, 0.43 pF resonant at 11.6 GHz with 0.42 nH and the core's bus loop, at the array's drains
+Ltrap DRN trap 0.42n
+Rtrap trap trap_r 0.727
+* 10 ohm damps the drain resonance near 9 GHz, where the shared ground pulls K under 1
+XRtrap trap_r trap_c VSS rppd w=20u l=0.5u b=0
 XCtrap trap_c VSS cap_cmim w=16.9u l=16.9u
 
 * high-pass l-section with the dc block in series, 12 ohm at f0 through pad and bond

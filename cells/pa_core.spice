@@ -8,7 +8,7 @@ XRfeed VG RFG VSS rppd w=1u l=3.58u
 
 * cascode gate bypass, one branch for every five units, each of two devices for rule MIM.g
 * 48 pF and 0.25 ohm in all: the hv gates draw over 0.1 A of rf current near p1db, and a softer
-* cascode gate costs 2.5 dB of gain and 3 dB of p1db
+* cascode gate costs gain and p1db (1 ohm costs 0.6 dB and 0.9 dB)
 XCbypass1a VCG bypass1 cap_cmim w=63.64u l=63.64u
 XCbypass1b VCG bypass1 cap_cmim w=63.64u l=63.64u
 XRbypass1 bypass1 VSS VSS rppd w=200u l=0.5u

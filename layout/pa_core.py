@@ -241,7 +241,13 @@ for centre in lv_straps[::2]:
 # source and drain plates up to the top metals
 path["ground"] += stack(unit, M3, M5, 0, VSS_PLATE[0], PITCH, VSS_PLATE[1])
 path["ground"][TV1] += cuts(unit, TV1, 0.21, VSS_PLATE[0] + 0.1, PITCH - 0.21, VSS_TM1[1] - 0.42, (0, 0))
-path["drain"] += stack(unit, M3, M5, 0, HV_Y, hv_active.right, HV_TOP)
+# Metal3 covers the drain strips alone, because a plate over the Metal2 mid straps adds to the drain-to-mid
+# capacitance that bypasses the cascode (32 fF a unit with the plate, 29 fF without).
+for strip in shapes_of(hv, M1)[1::2]:
+    centre = strip.center().x
+    box(unit, M3, centre - 0.2, HV_Y, centre + 0.2, HV_TOP)
+    path["drain"][VIA3] += cuts(unit, VIA3, centre - 0.2, HV_Y, centre + 0.2, HV_TOP)
+path["drain"] += stack(unit, M4, M5, 0, HV_Y, hv_active.right, HV_TOP)
 path["drain"][TV1] += cuts(unit, TV1, 0.1, max(DRN_TM1[0] + 0.42, HV_Y + 0.1), hv_active.right - 0.1, HV_TOP - 0.1, (0, 0))
 path["drain"][TV2] += cuts(unit, TV2, 0.53, DRN_TM2[0] + 0.5, PITCH - 0.53, DRN_TM1[1] - 0.5, (0, 0))
 
@@ -379,6 +385,12 @@ def grover(length, width, thickness):
     return 0.2 * l * (math.log(2 * l / wt) + 0.5 + 0.2235 * wt / l)
 
 
+def grover_mutual(length, distance):
+    """Mutual inductance in nH of two parallel filaments of one length, lengths in um."""
+    ratio = length / distance
+    return 0.2 * length / 1000 * (math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + ratio ** -2) + 1 / ratio)
+
+
 # Each port sits at the middle of its bus, and the units draw their current evenly along it. A half then
 # carries a current that falls linearly to zero, which stores the energy of a third of its length at full
 # current, and the two halves are in parallel, so the bus counts a sixth of one half's inductance and
@@ -395,6 +407,14 @@ for name, (upper, lower, shared) in buses.items():
     wires[name] = (inductance, resistance)
     print(f"{name} path: {inductance * 1000:.2f} pH, {resistance * 1000:.2f} mohm")
 
+# The two buses run side by side from the same middle and carry the units' current out and back, so their
+# mutual inductance (of the centre lines, taken by the same sixth) is written as a coupling. Without it
+# the ground inductance that the input and output loops share, which sets K near 4.8 and 9 GHz, is doubled.
+spacing = sum(DRN_TM2) / 2 - sum(VSS_TM2) / 2
+selfs = [grover(half, bus[1] - bus[0], THICKNESS[TM2]) for bus in (DRN_TM2, VSS_TM2)]
+coupling = grover_mutual(half, spacing) / math.sqrt(selfs[0] * selfs[1])
+print(f"bus coupling: {coupling:.3f} at {spacing:.1f} um")
+
 with open(f"{OUT}/pa_core_wires.spice", "w") as deck:
     deck.write("* written by layout/pa_core.py (make layout) from the drawn drain and ground buses\n")
     deck.write(".subckt pa_core_wires ARRAY_DRN DRN ARRAY_VSS VSS\n")
@@ -402,6 +422,7 @@ with open(f"{OUT}/pa_core_wires.spice", "w") as deck:
         inductance, resistance = wires[name]
         deck.write(f"L{name} {port} {name}_wire {inductance:.4f}n\n")
         deck.write(f"R{name} {name}_wire {array} {resistance:.5f}\n")
+    deck.write(f"Kbuses Ldrain Lground {coupling:.3f}\n")
     deck.write(".ends\n")
 
 # picture
