@@ -13,8 +13,8 @@ BENCHES = ["sparam", "function", "idle", "pout"]
 CASES = {
     "slow_cold": ("slow, -20 C", "slow", ["temp=-20"]),
     "fast_hot_low": ("fast, 85 C, 1.8 V", "fast", ["temp=85", "vdd=1.8"]),
-    "ss_bcs": ("ss, bcs passives, 1.8 V, 85 C", "ss_bcs", []),
-    "ff_wcs": ("ff, wcs passives, 2.0 V, -20 C", "ff_wcs", []),
+    "ss_bcs": ("ss, bcs passives, 1.8 V, 85 C", "ss_bcs", ["temp=85"]),
+    "ff_wcs": ("ff, wcs passives, 2.0 V, -20 C", "ff_wcs", ["temp=-20"]),
 }
 
 ROWS = [
@@ -87,9 +87,12 @@ def write(results):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("cases", nargs="*", default=list(CASES), choices=list(CASES))
+    parser.add_argument("cases", nargs="*", default=list(CASES), help=", ".join(CASES))
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
+    unknown = [case for case in args.cases if case not in CASES]
+    if unknown:
+        parser.error(f"no crossing named {', '.join(unknown)}")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = dict(zip(args.cases, pool.map(run, args.cases)))
     write(results)

@@ -26,4 +26,32 @@ passives. ``make crossings`` runs the sparam, function, idle and pout benches at
 
 .. crossings begin
 
+.. table:: Crossings (schematic), written by ``benches/crossings.py`` (``make crossings``)
+
+   =================================  ===========  =================  =============================  ==============================
+   Figure                             slow, -20 C  fast, 85 C, 1.8 V  ss, bcs passives, 1.8 V, 85 C  ff, wcs passives, 2.0 V, -20 C
+   =================================  ===========  =================  =============================  ==============================
+   S21 at 5.8 GHz (dB)                8.617        11.13              10.22                          9.332
+   worst S11, 5.15 to 5.85 GHz (dB)   -13.39       -14.45             -13.19                         -14.4
+   least K                            1.559        1.379              1.502                          1.579
+   largest delta                      0.8863       0.8886             0.8885                         0.8863
+   transient gain, -10 dBm (dB)       8.531        10.96              10.04                          9.252
+   P1dB (dBm)                         16.54        15.02              14.45                          18.32
+   drain efficiency at P1dB (%)       27.31        19.97              19.16                          30.85
+   lv Vgs, P1dB + 3 dB (V)            1.592        1.358              1.275                          1.762
+   lv Vgd, P1dB + 3 dB (V)            1.592        1.347              1.275                          1.762
+   lv Vds, P1dB + 3 dB (V)            1.086        1.324              1.084                          1.327
+   hv Vds, P1dB + 3 dB (V)            2.058        1.83               1.825                          2.404
+   quiescent power (mW)               49.09        91.93              79.49                          61.19
+   start-up (us)                      0.606        0.212              0.31                           0.362
+   lv Vds asleep and waking (V)       0.632        0.85               0.7078                         0.7312
+   =================================  ===========  =================  =============================  ==============================
+
+Each column is one command:
+
+- slow, -20 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner slow --samples 0 --out build/crossings/slow_cold -j 1 --at temp=-20``
+- fast, 85 C, 1.8 V: ``signoff sim benches/crossings.toml sparam function idle pout --corner fast --samples 0 --out build/crossings/fast_hot_low -j 1 --at temp=85 --at vdd=1.8``
+- ss, bcs passives, 1.8 V, 85 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner ss_bcs --samples 0 --out build/crossings/ss_bcs -j 1 --at temp=85``
+- ff, wcs passives, 2.0 V, -20 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner ff_wcs --samples 0 --out build/crossings/ff_wcs -j 1 --at temp=-20``
+
 .. crossings end

@@ -87,8 +87,125 @@ run with ``signoff sim signoff/saupa.toml BENCH --corner CORNER``.
        schematic, layout capacitance at the mid node and gate could take the gain under 7 dB while
        the row still passed.
      - serious
-     - Not built yet. When pa_core is drawn it is listed in ``signoff/saupa.toml`` with its layout and
-       ``parasitics = "c"``, so every bench that instantiates it simulates the extracted core with the
-       matching networks reattached, and it gets a configuration of kind analog of its own for DRC
-       and LVS.
-     - Listed in ``signoff/pending`` (extracted_binding_rows).
+     - pa_core is listed in ``signoff/saupa.toml`` with its layout, ``parasitics = "c"`` and the merged
+       extraction, so every bench that instantiates it simulates the extracted core with the matching
+       networks and the bus inductance reattached. ``signoff/pa_core.toml`` judges DRC, LVS and
+       extraction.
+     - ``signoff run signoff/saupa.toml`` on the extracted core; ``signoff run signoff/pa_core.toml``
+       ends SIGNOFF PASS.
+
+A second round reviewed the first transistor circuit and the plan for the drawn core. Figures below
+are from the extracted core with the bus inductance reattached, at tt unless a corner is named, from
+``signoff sim signoff/saupa.toml BENCH --corner CORNER`` with ``--at`` for the crossings
+(doc/corners.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - F1
+     - The stack current follows the reference's long devices, 23.7 mA at slow, -20 C to 59.5 mA at
+       fast, 85 C, so S21 at slow, -20 C is 7.73 dB.
+     - serious
+     - A threshold reference, whose current falls with temperature, supplies 40 % of the replica
+       current beside the constant-gm reference (doc/failures.rst).
+     - ``idle``: 26.5 mA at slow, -20 C, 38.2 mA at fast; ``sparam`` at slow, -20 C: see
+       doc/corners.rst
+   * - F2
+     - lv Vgd at P1dB + 3 dB is 1.83 V at tt and 1.89 V at fast, -20 C.
+     - serious
+     - The cascode gate is held by a shunt clamp whose level rises with temperature (1.62 V at fast,
+       -20 C, 1.82 V at fast, 85 C). Third attempt, recorded in doc/failures.rst.
+     - ``pout`` at tt and fast (row lv_vgd_typical_cold)
+   * - F3
+     - Only capacitance is extracted, and a long bus adds inductance against a 10 ohm load.
+     - serious
+     - Drain and ground buses of 25 um on TopMetal2 over TopMetal1 with the ports at the middle; their
+       inductance and mutual coupling are estimated by Grover's formulas and reattached in every bench
+       (doc/core.rst).
+     - 15.2 pH each with a coupling of 0.516 (``cells/pa_core_wires.spice``, a ``[[rebuilt]]`` check)
+   * - F4
+     - VCG charges 48 pF from a small current, so start-up is 1.71 us at slow, -20 C.
+     - moderate
+     - The cascode-gate source carries about 0.3 mA and follows the constant-gm reference.
+     - ``idle``: start-up 0.61 us at worst (slow, -20 C)
+   * - F5
+     - out_match presents 10.6 ohm where the load-pull picks 9 ohm.
+     - moderate
+     - Not re-centred. On the present bias the short load-pull picks 10 ohm (18.72 dBm, 8.13 dB) and
+       out_match presents 10.3 ohm at DRN and 11.2 ohm at the array's drains. Moving to 10 ohm would
+       give about 0.2 dB of P1dB for 0.3 dB of gain, and S21 at slow, -20 C has 0.2 dB of margin over
+       its 8.5 dB aim.
+     - ``loadpull`` at tt (short grid); ``pout`` at slow
+   * - F6
+     - startup_removed had no [[fault]] entry.
+     - moderate
+     - The entry rebuilds the layout, which follows the netlist, and fails spec:startup.
+     - the faults check of ``signoff run signoff/saupa.toml``
+   * - F7
+     - The drawn replica can move the mirror ratio.
+     - moderate
+     - The replica sits at the centre of the row with the unit's fingers and two dummies.
+     - ``idle`` with 30 mismatch samples on the extracted core (row pq_mismatch)
+   * - F8
+     - pout saves every node, 0.9 GB and up to 2.2 GB of memory a corner.
+     - minor
+     - Not done. The stress measurement reads every device's terminals, which on the extracted netlist
+       are nearly every net, and ngspice also saves the OSDI devices' internal nodes, which a static
+       save list cannot leave out while following the bias generator's netlist. A run writes 1.6 GB.
+     - CI wall time, recorded in the README
+   * - F9
+     - At fast, 85 C, 1.8 V the P1dB is 15.32 dBm and the drain efficiency 19.75 %.
+     - serious
+     - The bias work of F1 and the clamp of F2.
+     - ``pout`` at fast, 85 C, 1.8 V (doc/corners.rst)
+   * - F10
+     - At slow, -20 C the staircase ends 2.6 dB past the input P1dB, so no stress figure is made.
+     - serious
+     - The staircase ends at 16 dBm.
+     - ``pout`` at slow, -20 C (doc/corners.rst)
+   * - F11
+     - ``make typical`` stops at the first missed row and runs the benches one after the other.
+     - serious
+     - ``make typical`` runs every bench at once at 27 C without mismatch samples, reports missed rows
+       and stops only when a bench gives no figure.
+     - ``make typical`` on a clean clone, timed in the README
+   * - F12
+     - Several cap_cmim devices break rule MIM.g.
+     - moderate
+     - Each is split into parallel devices of at most 75 um by 75 um.
+     - DRC of the drawn core (``signoff run signoff/pa_core.toml``)
+   * - V1
+     - A startup_removed patch to the netlist alone leaves the device in the drawn core.
+     - serious
+     - The bias generator is drawn from its netlist and the fault's entry runs ``make layout``, so the
+       extraction lacks the device and LVS still matches.
+     - the faults check
+   * - V2
+     - The bus inductance sits between the array and the 2f0 trap.
+     - serious
+     - The trap coil is 0.42 nH, so it resonates at 11.6 GHz with the bus loop, and its damping is
+       10 ohm for K near 9 GHz. pout measures V2/V1 at the array's drains.
+     - ``drain_z``: 8.7 ohm at the array's drains at 11.6 GHz (10.2 ohm at slow); ``pout`` prints
+       array_h2_p1db_dbc
+   * - V3
+     - pq_mismatch carries no corners key.
+     - wrong
+     - None needed: mismatch samples run at the typical corner.
+     - none
+   * - V4
+     - output_cap_slip cannot move a gated figure of the model.
+     - moderate
+     - Not built yet: the model and its gain row come later (``signoff/pending``).
+     - none yet
+   * - V5
+     - A fast VCG charge keyed to EN puts 1.55 to 1.6 V across the off lv device.
+     - moderate
+     - The cascode-gate source follows the reference, and the row lv_vds_sleep also covers the window
+       from each EN rise until the current settles.
+     - ``idle``: lv_vds_sleep at most 0.78 V at every corner

@@ -217,3 +217,65 @@ reference replaced it. The constant-gm share makes the drop rise with temperatur
 corner, which offsets the hv threshold's spread, so VCG is 1.761 V at slow, where the supply limits it,
 and 1.824 V at fast, 85 C. With the drawn core's bus inductance now in the benches, the lv gate-drain
 voltage at slow, 85 C is 1.410 V.
+
+Substrate of the drawn units not tied
+-------------------------------------
+
+The first LVS of the drawn core put every device body on a net of its own, because the substrate tie
+between the lv and hv devices had no metal path to VSS. The lv source straps now run over the tie with
+Via1 cuts.
+
+Top-metal rules of the drawn core
+---------------------------------
+
+A TopMetal2 ground plane over the bypass capacitors was wider than 30 um and needed slits (Slt.c.TM2).
+It became a 25 um ground strip with 10 um strips down to the bypass resistors. A TopVia1 sat 0.1 um from
+the end of the first unit's TopMetal1 drain strip (TV1.d), so both drain strips start 1 um further west.
+In the bias generator a TopMetal1 tab across a MIM edge broke MIM.e, so top plates are reached through
+TopMetal2 and a column beside the capacitor, and an ntap 20 um from the far end of a 24 um PMOS broke
+LU.a, so tall groups get a second tap.
+
+Bent rppd shorted in the bias generator
+---------------------------------------
+
+With an odd number of bends both heads of an rppd lie at one end, and the drawing had stretched both
+end bars across the whole tile, so LVS found the resistor shorted. Bars are now stretched only when the
+heads lie at opposite ends.
+
+Drain-to-mid coupling of the drawn units
+----------------------------------------
+
+Continuous Metal2 drain straps beside the mid straps put 1.17 pF between DRN and the mid nodes, which
+bypassed the cascode, and K fell to 0.13 at 4.6 GHz on the extracted core. The hv drains now rise
+through short pads and, on Metal3, through strips over the drain fingers alone, which leaves 28.7 fF a
+unit, most of it inside the devices' own first metals.
+
+K under 1 on the extracted core
+-------------------------------
+
+With the extracted core (12.4 dB of S21 at tt, 2.3 dB above the schematic, since the extraction
+replaces the model's own estimates of wiring capacitance) and the 15.2 pH ground bus reattached, K fell
+to 0.23 at 4.75 GHz at tt and 0.13 at 9.2 GHz at fast. The ground bus is common to the input and output
+loops, and with the drain-to-mid coupling it closes a feedback path. Circuit levers alone did not hold
+K and the gain at slow, -20 C together:
+
+==================================================  =========  ===================
+Attempt                                             K at fast  S21 at slow, -20 C
+==================================================  =========  ===================
+gate resistor 200 ohm, 1 ohm bypass, 9 ohm trap     1.01       8.50 dB
+tuned damper at DRN (0.5 nH, 0.6 pF, 8 ohm)         1.29       1.4 dB lost
+gate shunt of 50 ohm and 1 pF                       0.91       2.4 dB lost
+==================================================  =========  ===================
+
+The drain and ground buses run side by side from one middle and carry the units' current out and back,
+so their mutual inductance (Grover's formula for parallel filaments, 29.9 um apart) is now part of the
+wire estimate, which halves the shared ground inductance. With 212 ohm unit gate resistors, a 10 ohm
+trap damper and in_match retuned, K is at least 1.29 at every corner. The margin rests on the coupling
+estimate: without it K at fast is about 0.8.
+
+Soft cascode gate for K
+-----------------------
+
+A 1 ohm cascode-gate bypass (instead of 0.25 ohm) damped the drain resonance near 9 GHz, but the P1dB
+fell to 16.40 dBm at tt and 14.50 dBm at slow. The bypass is back at 0.25 ohm, and K comes from the
+gate resistors and the trap damper.
