@@ -66,12 +66,11 @@ def write(results):
     begin, end = ".. crossings begin\n", ".. crossings end\n"
     if begin not in text or end not in text:
         sys.exit(f"crossings: no crossings markers in {DOC}")
-    netlists = sorted({row["netlist"] for table in results.values() for row in table.values()})
     cases = list(results)
     width = max(len(label) for _, label, _ in ROWS) + 6
     columns = [max(len(CASES[case][0]), 8) for case in cases]
     rule = "   " + "  ".join(["=" * width] + ["=" * size for size in columns])
-    lines = [f".. table:: Crossings ({', '.join(netlists)}), written by ``benches/crossings.py`` (``make crossings``)", ""]
+    lines = [".. table:: Crossings, written by ``benches/crossings.py`` (``make crossings``)", ""]
     lines += [rule, "   " + "  ".join(["Figure".ljust(width)] + [CASES[case][0].ljust(size) for case, size in zip(cases, columns)]), rule]
     for name, label, unit in ROWS:
         cells = [(label + (f" ({unit})" if unit else "")).ljust(width)]

@@ -26,7 +26,7 @@ passives. ``make crossings`` runs the sparam, function, idle and pout benches at
 
 .. crossings begin
 
-.. table:: Crossings (schematic), written by ``benches/crossings.py`` (``make crossings``)
+.. table:: Crossings, written by ``benches/crossings.py`` (``make crossings``)
 
    =================================  ===========  =================  =============================  ==============================
    Figure                             slow, -20 C  fast, 85 C, 1.8 V  ss, bcs passives, 1.8 V, 85 C  ff, wcs passives, 2.0 V, -20 C
