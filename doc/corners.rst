@@ -22,7 +22,8 @@ The specification's ranges also allow four crossings of these corners, which CI 
 slow at -20 C, fast at 85 C with a 1.8 V stack supply, and each process corner with the opposite
 passives. ``make crossings`` runs the sparam, function, idle and pout benches at each of them through
 ``benches/crossings.toml``, which adds the two passive crossings to the corners of
-``signoff/saupa.toml``, and writes the table below.
+``signoff/saupa.toml``, and writes the table below. Every figure is from the extracted core with the
+bus inductance reattached and the matching networks on the schematic.
 
 .. crossings begin
 
@@ -55,3 +56,18 @@ Each column is one command:
 - ff, wcs passives, 2.0 V, -20 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner ff_wcs --samples 0 --out build/crossings/ff_wcs -j 1 --at temp=-20``
 
 .. crossings end
+
+Two crossings are held by rows of the project's own in ``signoff/saupa.toml``, because the first
+circuit came close to the limits there: fast at 85 C and 1.8 V (p1db_fast_hot_low and
+de_p1db_fast_hot_low) and slow at -20 C (gain_slow_cold). The P1dB at fast, 85 C, 1.8 V meets its
+15 dBm with almost no margin.
+
+The passive crossings miss, and both are listed in ``signoff/pending``. Both references of the bias
+generator set their current with rppd resistors, so the stack current follows the resistor corner as
+well as the process. At ss with bcs passives the stack carries 43 mA at 85 C, against 35 mA at slow,
+and the gain compresses from low drive, so the P1dB is 14.45 dBm and the drain efficiency 19.2 %. At ff
+with wcs passives the stack carries 30 mA at -20 C and the cascode gate sits at 1.57 V. The gain then
+expands before it compresses, the input P1dB rises to 9.9 dBm, and the drive 3 dB past it takes the lv
+gate-source and gate-drain voltages to 1.76 V. No locked row is held at -20 C for stress, but the
+project holds 1.6 V there at tt and fast (lv_vgd_typical_cold). A reference whose current depends on a
+ratio of resistors rather than on one resistor's sheet value is the fix that is not yet built.

@@ -114,14 +114,14 @@ are from the extracted core with the bus inductance reattached, at tt unless a c
      - serious
      - A threshold reference, whose current falls with temperature, supplies 40 % of the replica
        current beside the constant-gm reference (doc/failures.rst).
-     - ``idle``: 26.5 mA at slow, -20 C, 38.2 mA at fast; ``sparam`` at slow, -20 C: see
-       doc/corners.rst
+     - ``idle``: 26.5 mA at slow, -20 C to 49.8 mA at fast, 85 C, 1.8 V; ``sparam`` at slow, -20 C:
+       8.62 dB (row gain_slow_cold). The passive crossings still miss (doc/corners.rst).
    * - F2
      - lv Vgd at P1dB + 3 dB is 1.83 V at tt and 1.89 V at fast, -20 C.
      - serious
      - The cascode gate is held by a shunt clamp whose level rises with temperature (1.62 V at fast,
        -20 C, 1.82 V at fast, 85 C). Third attempt, recorded in doc/failures.rst.
-     - ``pout`` at tt and fast (row lv_vgd_typical_cold)
+     - ``pout``: 1.588 V at tt and 1.546 V at fast, -20 C (row lv_vgd_typical_cold, at most 1.6 V)
    * - F3
      - Only capacitance is extracted, and a long bus adds inductance against a 10 ohm load.
      - serious
@@ -163,12 +163,13 @@ are from the extracted core with the bus inductance reattached, at tt unless a c
      - At fast, 85 C, 1.8 V the P1dB is 15.32 dBm and the drain efficiency 19.75 %.
      - serious
      - The bias work of F1 and the clamp of F2.
-     - ``pout`` at fast, 85 C, 1.8 V (doc/corners.rst)
+     - ``pout`` at fast, 85 C, 1.8 V: 15.02 dBm and 19.97 %, held by the rows p1db_fast_hot_low and
+       de_p1db_fast_hot_low
    * - F10
      - At slow, -20 C the staircase ends 2.6 dB past the input P1dB, so no stress figure is made.
      - serious
      - The staircase ends at 16 dBm.
-     - ``pout`` at slow, -20 C (doc/corners.rst)
+     - ``pout`` at slow, -20 C: input P1dB 8.85 dBm, stress at the 12 dBm step, lv Vgd 1.592 V
    * - F11
      - ``make typical`` stops at the first missed row and runs the benches one after the other.
      - serious

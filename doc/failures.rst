@@ -159,6 +159,9 @@ on the schematic with 0.02 to 0.03 V of margin. These figures, and the P1dB at s
 from the benches that carry the drawn core's bus inductance, which alone moves the P1dB at slow of the
 former bias from 15.84 to 15.37 dBm. The P1dB at tt is 17.31 dBm, under the 18 dBm stretch.
 
+On the extracted core, with the stability changes (K under 1 on the extracted core, below), the row is
+met at 1.588 V at tt and 1.546 V at fast, -20 C, and the P1dB at slow is 15.57 dBm.
+
 Constant-gm reference on the unit's fingers
 -------------------------------------------
 
@@ -279,3 +282,12 @@ Soft cascode gate for K
 A 1 ohm cascode-gate bypass (instead of 0.25 ohm) damped the drain resonance near 9 GHz, but the P1dB
 fell to 16.40 dBm at tt and 14.50 dBm at slow. The bypass is back at 0.25 ohm, and K comes from the
 gate resistors and the trap damper.
+
+Passive crossings of the bias
+-----------------------------
+
+At the crossings of process against passives the stack current follows the rppd corner of both
+references: 43 mA at ss with bcs passives (85 C) and 30 mA at ff with wcs passives (-20 C), against
+35 mA and 38 mA at slow and fast. The first gives 14.45 dBm of P1dB and 19.2 % of drain efficiency,
+the second 1.76 V of lv gate-source and gate-drain voltage at P1dB + 3 dB (doc/corners.rst). Both are
+listed in ``signoff/pending``. The fix, a reference current set by a ratio of resistors, is not built.

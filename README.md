@@ -27,7 +27,55 @@ RFIN -bond- in_match ------------- RFG ---- G   D ---- DRN -+- out_match -bond- 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one `signoff run signoff/saupa.toml` (its `spec/values.csv`, in the clean
+clone that CI runs) on the drawn core: pa_core is simulated as its extraction, with each device's
+fingers merged, the bus inductance of `cells/pa_core_wires.spice` reattached, and in_match and out_match
+on the schematic. The benches state the package: 0.5 nH bonds and 60 fF pads at RFIN and RFOUT, 1 nH at
+VDD and VBIAS, and 50 pH of ground. `signoff sim signoff/saupa.toml BENCH --corner CORNER` repeats a
+figure. signoff labels each of them "schematic" in `spec/values.csv`, although the run folders hold the
+extracted pa_core; that label is listed in `signoff/pending` as a fault of the tool.
+
+| Figure | Specification | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| P1dB at 5.8 GHz | at least 15 dBm | 17.30 | 15.59 | 17.86 | pout |
+| S21 at 5.8 GHz | at least 7 dB | 10.18 | 8.64 | 11.27 | sparam |
+| drain efficiency at P1dB | at least 18 % | 27.24 | 22.60 | 28.66 | pout |
+| worst S11, 5.15 to 5.85 GHz | at most -8 dB | -13.70 | -12.89 | -14.84 | sparam |
+| least K, 0.5 to 20 GHz | above 1 | 1.544 | 1.552 | 1.289 | sparam |
+| largest delta, 0.5 to 20 GHz | below 1 | 0.887 | 0.886 | 0.889 | sparam |
+| lv Vgs at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.505 | 1.519 | pout |
+| lv Vgd at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.505 | 1.519 | pout |
+| lv Vds at P1dB + 3 dB, 85 C | at most 1.5 V |  | 1.085 | 1.325 | pout |
+| hv Vgs at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.571 | 1.545 | pout |
+| hv Vgd at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.803 | 1.907 | pout |
+| hv Vds at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.843 | 2.076 | pout |
+| quiescent power | at most 80 mW | 71.74 |  |  | idle |
+| quiescent power, worst of 30 mismatch samples | at most 80 mW | 76.02 |  |  | idle |
+| start-up, worst of -20 and 85 C | at most 2 us | 0.416 | 0.606 | 0.280 | idle |
+| transducer gain in transient, -10 dBm | at least 7 dB | 10.06 | 8.53 | 11.11 | function |
+| P1dB at tt, extracted (stretch, unmet) | at least 18 dBm | 17.30 |  |  | pout |
+
+The rows of the project's own, from the same run:
+
+| Figure | Limit | Value | Bench |
+|---|---|---|---|
+| lv Vgd at P1dB + 3 dB, tt and fast at -20 C | at most 1.6 V | 1.588 (tt), 1.546 (fast) | pout |
+| P1dB at fast, 85 C, 1.8 V | at least 15 dBm | 15.02 | pout |
+| drain efficiency at P1dB at fast, 85 C, 1.8 V | at least 18 % | 19.97 | pout |
+| S21 at slow, -20 C | at least 7 dB | 8.62 | sparam |
+| peak lv Vds asleep and while waking | at most 1.5 V | 0.779 (tt), 0.741 (slow), 0.766 (fast) | idle |
+| knee current at slow, 0.6 V across the stack (schematic cell) | at least 250 mA | 289.0 | dciv |
+| gain rise from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 2.05 | loadpull |
+| P1dB fall from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 1.71 | loadpull |
+| stack current of the drawn core alone (`signoff/pa_core.toml`) | 25 to 60 mA | 36.77 (tt), 34.90 (slow), 38.23 (fast) | core_idle |
+
+The stress rows are judged at slow and at fast, both at 85 C, with the drive at the first step at least
+3 dB past the input P1dB; every device of the circuit is included. The crossings of the specification's
+ranges are in `doc/corners.rst`: two of them miss (P1dB at ss with bcs passives, and lv stress at ff with
+wcs passives at -20 C) and are listed in `signoff/pending`. The behavioural model is not built yet.
+
+Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
+`signoff/pending`, which CI prints. On 8 cores `.ci/run` took 17 minutes on a clean clone.
 
 ## Layout
 
