@@ -40,7 +40,7 @@ crossings: setup layout
 # the drawn core, its wire loads and picture, and the netlist that benches simulate; a layout that does
 # not match its schematic leaves no netlist, so signoff run reports the mismatch rather than the build
 layout:
-	rm -f build/layout/pa_core.spice
+	rm -f build/layout/pa_core.spice build/layout/magic/pa_core.spice
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
 	-signoff extract signoff/pa_core.toml pa_core -D extracted= --to build/layout/magic --out build/layout/extract -j 1
