@@ -291,3 +291,12 @@ references: 43 mA at ss with bcs passives (85 C) and 30 mA at ff with wcs passiv
 35 mA and 38 mA at slow and fast. The first gives 14.45 dBm of P1dB and 19.2 % of drain efficiency,
 the second 1.76 V of lv gate-source and gate-drain voltage at P1dB + 3 dB (doc/corners.rst). Both are
 listed in ``signoff/pending``. The fix, a reference current set by a ratio of resistors, is not built.
+
+P1dB at fast, 85 C, 1.8 V on the extracted core
+-----------------------------------------------
+
+The P1dB at fast, 85 C and 1.8 V is 15.02 dBm on the extracted core (row p1db_fast_hot_low), 0.3 dB
+under the 15.3 dBm that was expected. The bus inductance costs about 0.5 dB there, and the stack current
+hot (50 mA) cannot fall further without taking the lv gate-drain voltage at fast, 85 C and 2.0 V past
+1.6 V (lv gate-drain voltage at fast, 85 C with a flat stack current, above). The row is met with
+almost no margin.
