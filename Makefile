@@ -3,6 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 6
 TYPICAL_BENCHES := sparam function pout idle dciv drain_z
+VDD_tt := 1.9
+VDD_slow := 1.8
+VDD_fast := 2.0
 
 .PHONY: setup typical test pytest signoff loadpull crossings layout
 
@@ -10,11 +13,12 @@ setup:
 	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest
 	$(PYTHON) -m pip install --quiet --no-deps -e .
 
-# every bench at one corner and 27 c, side by side: a missed row is reported and the run goes on,
-# but a bench that gives no figure stops it
+# every bench at one corner, at 27 c and the corner's own supply, side by side, so rows held at other
+# temperatures or supplies run once; a missed row is reported and the run goes on, but a bench that gives
+# no figure stops it
 typical: setup layout
 	@mkdir -p build
-	@signoff sim signoff/saupa.toml $(TYPICAL_BENCHES) --corner $(CORNER) --at temp=27 --samples 0 \
+	@signoff sim signoff/saupa.toml $(TYPICAL_BENCHES) --corner $(CORNER) --at temp=27 --at vdd=$(VDD_$(CORNER)) --samples 0 \
 		--out build/typical -j $(JOBS) 2>&1 | tee build/typical.log; \
 	if grep -q "not measured" build/typical.log; then echo "make typical: a bench gave no figure"; exit 1; fi
 
