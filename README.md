@@ -75,7 +75,8 @@ ranges are in `doc/corners.rst`: two of them miss (P1dB at ss with bcs passives,
 wcs passives at -20 C) and are listed in `signoff/pending`. The behavioural model is not built yet.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints. On 8 cores `.ci/run` took 17 minutes on a clean clone.
+`signoff/pending`, which CI prints. On 8 cores `.ci/run` took 17 minutes on a clean clone, and
+`make typical` 13 minutes, most of it one pout run on the extracted core.
 
 ## Layout
 
