@@ -6,11 +6,15 @@ TYPICAL_BENCHES := sparam function pout idle dciv drain_z
 VDD_tt := 1.9
 VDD_slow := 1.8
 VDD_fast := 2.0
+TEMP_tt := 27
+TEMP_slow := 85
+TEMP_fast := -20
+CORNERS := tt slow fast
 
-.PHONY: setup typical test pytest signoff loadpull crossings layout
+.PHONY: setup typical test pytest signoff loadpull crossings layout model records curves datasheet
 
 setup:
-	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pytest
+	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pillow pytest
 	$(PYTHON) -m pip install --quiet --no-deps -e .
 
 # every bench at one corner, at 27 c and the corner's own supply, side by side, so rows held at other
@@ -51,3 +55,30 @@ layout:
 	if [ -f build/layout/magic/pa_core.spice ]; then \
 		$(PYTHON) layout/merge_fingers.py build/layout/magic/pa_core.spice build/layout/pa_core.spice \
 			--probe xcell.x1.mid xcell.x10.mid xcell.x20.mid; fi
+
+# the model bench at each corner's own temperature and supply, the three side by side on two cores each
+model: setup layout
+	rm -rf $(foreach corner,$(CORNERS),build/model/$(corner))
+	mkdir -p build/model
+	$(foreach corner,$(CORNERS),signoff sim signoff/saupa.toml model --corner $(corner) --at temp=$(TEMP_$(corner)) \
+		--at vdd=$(VDD_$(corner)) --samples 0 --out build/model/$(corner) -j 1 > build/model/$(corner).log 2>&1 &) wait
+	@cat $(foreach corner,$(CORNERS),build/model/$(corner).log) | grep "^model "
+	@if grep -q "not measured" $(foreach corner,$(CORNERS),build/model/$(corner).log); then \
+		echo "make model: a run gave no figure"; exit 1; fi
+
+# the two-tone and multitone records and the am-am plot, on the model tables of make model
+records:
+	$(PYTHON) benches/records.py $(foreach corner,$(CORNERS),build/model/$(corner))
+
+# the datasheet's curves from pout and sparam at each corner's own temperature and supply; benches/curves.py
+# refuses a run that gave no figure
+curves: setup layout
+	rm -rf $(foreach corner,$(CORNERS),build/curves/$(corner))
+	mkdir -p build/curves
+	$(foreach corner,$(CORNERS),signoff sim signoff/saupa.toml pout sparam --corner $(corner) --at temp=$(TEMP_$(corner)) \
+		--at vdd=$(VDD_$(corner)) --samples 0 --out build/curves/$(corner) -j 1 > build/curves/$(corner).log 2>&1 &) wait
+	$(PYTHON) benches/curves.py $(foreach corner,$(CORNERS),build/curves/$(corner))
+
+# the tables of doc/datasheet.rst, from the last whole signoff run of saupa (make signoff or make test)
+datasheet:
+	$(PYTHON) benches/datasheet.py build/signoff/saupa/spec

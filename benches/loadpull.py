@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from saupa.measure import MeasurementError, dbm, interpolate_at, mean_over, p1db, phasor
+from saupa.spice import write_spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 5.8e9
@@ -31,14 +32,6 @@ GRIDS = {
     "full": [(r, x) for r in (8, 9, 10, 11, 12, 14, 16, 20) for x in (-4, 0, 4)]
     + [(r, x) for r in (9, 10, 11) for x in (-2, 2)],
 }
-
-
-def kit_osdi(header):
-    text = Path(header).read_text()
-    match = re.search(r"(\S+/libs\.tech/ngspice)/models/", text)
-    if not match:
-        sys.exit("loadpull: no kit model path in " + header)
-    return Path(match.group(1)) / "osdi"
 
 
 def harmonic_copy(folder):
@@ -162,10 +155,7 @@ def run_point(point, base):
     r, x = point
     folder = base / f"r{r:g}_x{x:g}".replace("-", "m")
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = kit_osdi(os.environ["SIGNOFF_HEADER"])
-    init = ["set num_threads=1", "set ng_nomodcheck"]
-    init += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    write_spiceinit(folder, os.environ["SIGNOFF_HEADER"])
     harmonic = harmonic_copy(folder)
     (folder / "point.sp").write_text(deck(r, x, folder, harmonic))
     wave = folder / "wave.txt"

@@ -5,13 +5,13 @@ Every row of the specification is judged at three corners of process, passives, 
 temperature. The stress rows move slow and fast to 85 C, and the start-up row runs both ends of the
 temperature range.
 
-======  ========  ========  =====  =====  =========
-Corner  Process   Passives  VDD    VBIAS  Temp
-======  ========  ========  =====  =====  =========
-tt      tt        typical   1.9 V  1.2 V  27 C
-slow    ss        wcs       1.8 V  1.08 V 85 C
-fast    ff        bcs       2.0 V  1.32 V -20 C
-======  ========  ========  =====  =====  =========
+======  ========  ========  =====  ======  =========
+Corner  Process   Passives  VDD    VBIAS   Temp
+======  ========  ========  =====  ======  =========
+tt      tt        typical   1.9 V  1.2 V   27 C
+slow    ss        wcs       1.8 V  1.08 V  85 C
+fast    ff        bcs       2.0 V  1.32 V  -20 C
+======  ========  ========  =====  ======  =========
 
 The bias mirror gets 30 fixed-seed mismatch samples of quiescent power at tt (row pq_mismatch).
 

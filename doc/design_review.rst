@@ -39,7 +39,7 @@ run with ``signoff sim signoff/saupa.toml BENCH --corner CORNER``.
        raises the drain peak.
      - serious
      - Series L-C trap at DRN resonant at 11.6 GHz, damped by 3.8 ohm.
-     - ``drain_z``: |Z(DRN)| is 4.2 ohm at 11.6 GHz at tt (6.1 ohm at slow); ``pout``: V2/V1 at the drain at the P1dB step is -28.9 dBc at tt and -22.0 dBc at slow
+     - ``drain_z``: ``|Z(DRN)|`` is 4.2 ohm at 11.6 GHz at tt (6.1 ohm at slow); ``pout``: V2/V1 at the drain at the P1dB step is -28.9 dBc at tt and -22.0 dBc at slow
    * - R5
      - With VCG = VDD at fast, 85 C, 2.0 V the mid node's off level is 1.2 to 1.4 V and lv Vgd
        reaches 1.7 to 1.9 V.
@@ -202,8 +202,11 @@ are from the extracted core with the bus inductance reattached, at tt unless a c
    * - V4
      - output_cap_slip cannot move a gated figure of the model.
      - moderate
-     - Not built yet: the model and its gain row come later (``signoff/pending``).
-     - none yet
+     - The model_gain bench makes the model's small-signal gain from three low-drive steps, and the
+       project's row model_gain holds it at 7 dB. The fault has a second entry against that row. The
+       slip is the 2f0 trap capacitor, because a tenfold DC block raises S21 instead of lowering it.
+     - the faults check: output_cap_slip fails spec:gain and output_cap_slip_model fails
+       spec:model_gain
    * - V5
      - A fast VCG charge keyed to EN puts 1.55 to 1.6 V across the off lv device.
      - moderate

@@ -58,7 +58,7 @@ The PMOS that feeds the replica had 0.36 V of drain headroom against a 0.42 V sa
 It was made longer (1 um) and wider, which lowers its saturation voltage.
 
 Fixed voltage of the cascode-gate generator drifted with temperature
--------------------------------------------------------------------
+--------------------------------------------------------------------
 
 One lv diode in series with a resistor drifted by 1.5 mV/K, so VCG - Vth(hv) went from 0.65 V at slow and
 cold to 0.97 V at fast and hot. Two stacked lv diodes replaced it and held 0.87 to 0.97 V at every corner
@@ -300,3 +300,30 @@ under the 15.3 dBm that was expected. The bus inductance costs about 0.5 dB ther
 hot (50 mA) cannot fall further without taking the lv gate-drain voltage at fast, 85 C and 2.0 V past
 1.6 V (lv gate-drain voltage at fast, 85 C with a flat stack current, above). The row is met with
 almost no margin.
+
+Reversed small-signal source of the model bench
+-----------------------------------------------
+
+The model bench drives its ``.ac`` point from a 0 V source in series with the transient drive. It was
+first entered with its nodes reversed, so the source subtracted from the drive and the zero-drive phase
+came out 180 degrees from the transient steps (-59.7 against 118 degrees). The nodes are swapped.
+
+Zero-drive row of the model's table
+-----------------------------------
+
+The zero-drive row was first taken from the ``.ac`` point. The transient steps read 0.10 to 0.12 dB
+and 1.8 to 1.9 degrees lower, because gear integration with the 4 ps maximum step of every transient
+bench damps the 5.8 GHz signal (a 1 ps step gives 10.210 dB against 10.182 dB on the ``.ac`` at tt).
+The table then showed that offset as AM-AM and AM-PM between zero drive and -10 dBm, which set an EVM
+floor near -45 dB. The zero-drive row now repeats the lowest transient step, where the stage is
+linear, and the ``.ac`` gain is printed beside it (ac_gain_db). The P1dB error was 0.003 dB or less
+either way, because the table and the fine sweep share the same time step.
+
+Slip of the output match that raised the gain
+---------------------------------------------
+
+output_cap_slip was first planted on the DC block of the output L-section (28.8 um by 288 um). The
+tenfold capacitor moved the match toward a lower load, so S21 rose by 1.1 dB at tt and K fell to -0.24
+near 3.4 GHz, and spec:gain would not have failed. The slip was moved to the 2f0 trap capacitor, which
+then resonates near 3.7 GHz and loads the drain at 5.8 GHz: S21 falls to 6.59 dB at tt and 4.93 dB at
+slow.

@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -131,3 +132,47 @@ def peak_stress(vectors, devices, mask):
             if key not in worst or peak > worst[key][0]:
                 worst[key] = (peak, name)
     return worst
+
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def kit_osdi(header):
+    """The kit's folder of compiled OSDI models, from the model path in a signoff header."""
+    text = Path(header).read_text()
+    match = re.search(r"(\S+/libs\.tech/ngspice)/models/", text)
+    if not match:
+        raise MeasurementError(f"{header}: no kit model path")
+    return Path(match.group(1)) / "osdi"
+
+
+def write_spiceinit(folder, header):
+    """A .spiceinit in folder that loads the kit's OSDI models and keeps ngspice on one thread."""
+    osdi = kit_osdi(header)
+    missing = [name for name in OSDI_MODELS if not (osdi / name).is_file()]
+    if missing:
+        raise MeasurementError(f"{osdi}: no {', '.join(missing)}")
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {osdi / name}" for name in OSDI_MODELS]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(deck, timeout=3600):
+    """Run a deck in batch mode in its own folder and return its log. A non-zero exit, a time-out, an error or a
+    timestep failure in the log raises."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with log.open("w") as stream:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise MeasurementError(f"ngspice ran over {timeout} s on {deck}") from None
+        except OSError as error:
+            raise MeasurementError(f"ngspice did not start: {error}") from None
+    text = log.read_text(errors="replace")
+    found = re.search(r"(?im)^.*(\berror\b|too small).*$", text)
+    if found:
+        raise MeasurementError(f"ngspice on {deck.name}: {found.group(0).strip()[:120]} (see {log})")
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {result.returncode} on {deck.name} (see {log})")
+    return text

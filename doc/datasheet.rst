@@ -1,0 +1,260 @@
+Saupa datasheet
+===============
+
+Saupa is a single-stage class-AB power amplifier for the 5.15 to 5.85 GHz band of an 802.11a/n
+transmitter on IHP SG13G2, rated by its output 1 dB compression point at 5.8 GHz. An sg13_lv_nmos
+common-source array under an sg13_hv_nmos common-gate cascode drives the load that a load-pull of the
+pair chose. A replica current mirror sets the quiescent current of the stack, and the EN pin powers the
+stack and the bias down. The input and output matching networks (cap_cmim capacitors and coils of Q 20
+at 5.5 GHz) are part of the IP, so RFIN and RFOUT face 50 ohm through their bonds.
+
+The IP is delivered as SPICE subcircuits (``cells/``), the layout script of the drawn core
+(``layout/pa_core.py``), and a complex-baseband behavioural model (``saupa/model.py``).
+
+Block diagram
+-------------
+
+::
+
+       VBIAS    EN                                               VDD
+         |       |                                    +-------------+-------------+
+   +-----+-------+--------------+                     |             |             |
+   | bias_gen                   |  VCG          power_cell     choke 0.30 nH  bypass 40 pF
+   | constant-gm and threshold  +---------->  20 x pa_unit          |         and snubber
+   | references, start-up, EN,  |  VG          (lv under hv,        |
+   | replica mirror, VCG clamp  +--RFEED--+    212 ohm gates)       |
+   +----------------------------+         |         |               |
+   RFIN --bond-- in_match ------------- RFG ------ G     D --bus-- DRN --+-- out_match --bond-- RFOUT
+                 (shunt L, series C)                  |                  |   (series C, shunt L)
+                                                     VSS --bus--      2f0 trap
+     |<------------------------------ pa_core ----------------------->|
+
+Ports
+-----
+
+=====  =========  ================================  ==================================================
+Port   Direction  Level                             Function
+=====  =========  ================================  ==================================================
+RFIN   input      50 ohm, DC blocked                RF input, through a 0.5 nH bond and a 60 fF pad
+RFOUT  output     50 ohm, DC blocked                RF output, through a 0.5 nH bond and a 60 fF pad
+VDD    supply     1.8 to 2.0 V                      stack supply through the RF choke; bypass on chip
+VBIAS  supply     1.08 to 1.32 V                    bias rail of the references, mirror and EN logic
+EN     input      CMOS on VBIAS (high enables)      low powers the stack and the bias generator down
+VSS    ground     0 V                               chip ground, eight downbonds (50 pH together)
+=====  =========  ================================  ==================================================
+
+Operating conditions
+--------------------
+
+The three corners are the ones every figure below is judged at. The package is the one the benches
+state: 0.5 nH bonds at RFIN and RFOUT, 1 nH at VDD and VBIAS, 50 pH of ground and 60 fF pads.
+
+=========  ====================  =====  ======  =====
+Corner     Process and passives  VDD    VBIAS   Temp
+=========  ====================  =====  ======  =====
+tt         tt, typical           1.9 V  1.2 V   27 C
+slow       ss, wcs               1.8 V  1.08 V  85 C
+fast       ff, bcs               2.0 V  1.32 V  -20 C
+=========  ====================  =====  ======  =====
+
+The band is 5.15 to 5.85 GHz with 50 ohm source and load. The crossings of these ranges (slow and
+cold, fast and hot at 1.8 V, and each process corner with the opposite passives) are in
+``doc/corners.rst``.
+
+Performance
+-----------
+
+Every row of the specification and of the project's own is listed below with its limit and its
+worst figure at each corner. The figures come from one whole ``signoff run signoff/saupa.toml``
+(``make test``): the benches simulate pa_core as its extraction, with every device's fingers merged and
+the bus inductance reattached, and in_match and out_match on the schematic. The Netlist column is read
+from each run folder. The rows of the model compare the model with the transistors of the same
+extracted netlist, and the knee and load-pull rows use the schematic power cell.
+
+.. rows begin
+.. rows end
+
+Output power, gain and efficiency
+---------------------------------
+
+.. include:: curves_table.rst
+
+.. figure:: figures/pout_tt_slow_fast.png
+   :width: 80%
+
+   Output power, gain and drain efficiency against available input power at 5.8 GHz
+   (extracted pa_core, pout bench, ``make curves``).
+
+.. figure:: figures/sparam.png
+   :width: 80%
+
+   S-parameters and Rollett K from 0.5 to 20 GHz (extracted pa_core, sparam bench, ``make curves``).
+
+Load-pull
+---------
+
+The drain load was chosen by a transient load-pull of the schematic power cell at tt
+(``doc/loadpull.rst``). Gain rises toward higher load resistance while P1dB falls. The star marks the
+chosen load.
+
+.. figure:: figures/loadpull_tt.png
+   :width: 60%
+
+   P1dB and small-signal gain over the drain load at 5.8 GHz (schematic power cell, tt,
+   ``make loadpull``).
+
+Behavioural model
+-----------------
+
+The model is ``y = G(|x|) exp(j Phi(|x|)) x``, where x and y are the complex envelopes of the available
+input and the delivered output in sqrt(mW). G, Phi and the stack supply current are tabulated against
+the drive and interpolated by monotone cubics in ``|x|^2``, so neither gain nor phase steps between rows.
+An input past the last row is an error. Every table holds transient drive steps of the whole
+amplifier from -10 to 16 dBm, each held 22 ns and measured over its last 5 ns, and starts at zero drive
+with the lowest step's gain and phase, where the stage is linear. The ``.ac`` gain at the operating
+point is printed beside it. It equals S21 and lies about 0.1 dB above the transient steps, whose 4 ps
+time step damps the signal slightly, so the table keeps to the transient (``doc/failures.rst``).
+
+The model bench (``benches/model.py --sweep full``) makes the table at each corner from one drive
+sweep and finds the transistors' P1dB in a second run whose drives lie between the table's rows. The
+row model_p1db compares the two. The model's small-signal gain is made again by the model_gain bench
+from three low-drive steps, so that the planted fault output_cap_slip can move a gated figure of the
+model in a few minutes. P1dB is taken against the gain at -4 dBm of available input power, as on the
+pout bench.
+
+.. figure:: figures/am_am_pm.png
+   :width: 80%
+
+   AM-AM and AM-PM of the model (lines) against the transistors' fine sweep (markers), extracted
+   pa_core (``make records``).
+
+Two-tone IM3 is taken with two equal tones whose total output power is the stated back-off under the
+single-tone output P1dB. The multitone record has 52 tones at 312.5 kHz spacing with 64-QAM on each,
+from a fixed seed. Its EVM is compared with the -25 dB that 802.11a allows at 54 Mbit/s. Both run on
+the model alone.
+
+.. include:: records.rst
+
+.. figure:: figures/im3_backoff.png
+   :width: 70%
+
+   Two-tone IM3 against output back-off, on the model (``make records``).
+
+.. figure:: figures/ofdm_evm.png
+   :width: 70%
+
+   EVM of the 52-tone record against average output power, on the model (``make records``).
+
+.. figure:: figures/ofdm_spectrum.png
+   :width: 70%
+
+   Output spectrum of the 52-tone record at tt, on the model (``make records``).
+
+Device stress
+-------------
+
+The drive is the first step of the pout staircase at least 3 dB past the input P1dB, into 50 ohm.
+Every device of the circuit is included, and the maxima are those of the kit's model cards (1.5 V
+drain-source for sg13_lv from the header of its corner file). The locked rows hold the stress at slow
+and fast, both at 85 C. The drive 3 dB past the higher P1dB at 27 C and -20 C swings the lv gate
+further, so the project's row lv_vgd_typical_cold holds sg13_lv Vgd at tt and at fast (-20 C) to the
+same 1.6 V. It is met.
+
+.. stress begin
+.. stress end
+
+Quiescent point, power-down and wake-up
+---------------------------------------
+
+The quiescent power counts the stack supply and the bias rail together. With EN low the current of
+both rails together is the power-down current. Wake-up is the time from the EN edge until the stack
+current is within 5 % of its final value. The idle bench also ramps VDD before VBIAS, and the start-up
+row holds the longer of both cases.
+
+.. quiescent begin
+.. quiescent end
+
+Area
+----
+
+=====================================  ==============  =============================================
+Part                                   Area            Source
+=====================================  ==============  =============================================
+pa_core (power cell, bias, bypass)     106,895 um2     drawn, 561.3 um by 190.4 um (layout script)
+MIM capacitors of the matching         0.072 mm2       sum of the cap_cmim devices of in_match and
+networks                                               out_match
+four coils (0.30, 0.42, 0.80, 0.876    about 0.25 mm2  estimate, 250 um by 250 um a coil with its
+nH)                                                    keep-out, not drawn
+=====================================  ==============  =============================================
+
+The matching networks are not drawn, so their area is an estimate, and the pads are not included.
+
+.. figure:: figures/pa_core_layout.png
+   :width: 80%
+
+   The drawn core (``make layout``).
+
+Changes from the class-AB original
+----------------------------------
+
+Saupa adapts the single-stage amplifier of "Design of a C-Band CMOS Class AB Power Amplifier for an
+Ultra Low Supply Voltage of 1.9 V" (Carls et al.), built in a 0.18 um CMOS process.
+
+================================  ==============================  =======================================
+Change                            Original                        Saupa, and the reason
+================================  ==============================  =======================================
+Device                            one common-source device        sg13_lv common-source under an sg13_hv
+                                  (section II.A)                  cascode, because the thin device holds
+                                                                  only 1.5 V drain-source and the drain
+                                                                  swings to about twice VDD
+Load                              5 + j3.4 ohm from load-pull     found again by load-pull of the pair
+                                  (section II.D)                  (``doc/loadpull.rst``), because the
+                                                                  cascode sets the knee and the drain
+                                                                  capacitance
+Bias                              fixed gate bias (section II.A)  replica mirror from a constant-gm and a
+                                                                  threshold reference, with EN and
+                                                                  power-down, so the quiescent current
+                                                                  holds over corners and the stage can
+                                                                  be switched off between bursts
+2f0 trap                          none                            series trap at the array's drains, which
+                                                                  keeps the second harmonic off the drain
+                                                                  and the peak drain voltage within the
+                                                                  sg13_hv maximum
+Gate resistors                    16 ohm at the gate              212 ohm in each of the 20 units, which
+                                  (section II.D)                  keeps K above 1 on the extracted core
+                                                                  with the bus inductance
+Matching networks                 on chip, RF choke of 963 pH as  on chip as lumped L-sections of cap_cmim
+                                  a U-shaped line (section II.D)  and coils of Q 20, which the original's
+                                                                  coils reach (section II.D, Fig. 5); the
+                                                                  choke is 0.30 nH to keep its DC drop low
+================================  ==============================  =======================================
+
+The figures side by side, the original's measured (section III and Table I) and Saupa's at tt on the
+extracted core:
+
+=============================  ===============  ============
+Figure                         Original         Saupa (tt)
+=============================  ===============  ============
+Supply                         1.9 V            1.9 V
+P1dB at 5.8 GHz                19.8 dBm         17.30 dBm
+Small-signal gain              8 dB             10.18 dB
+Drain efficiency at P1dB       28.1 %           27.24 %
+Supply current at P1dB         177 mA           104 mA
+Die or core area               1.45 by 0.85 mm  0.107 mm2
+                                                core only
+=============================  ===============  ============
+
+Saupa's P1dB is lower because its array is smaller, with the quiescent power held to 80 mW, and its
+load resistance is about twice the original's, which trades output power for gain along the load-pull
+contours. The supply current at P1dB is the model bench's idd_p1db_ma at tt.
+
+Not covered
+-----------
+
+The following are outside what the benches show:
+
+- noise;
+- thermal and electromigration analysis beyond the current densities used in the drawn core;
+- electromagnetic simulation of the buses, whose inductance is an estimate from Grover's formulas
+  (``doc/core.rst``), and of the coils, which are ideal inductors with a series resistor;
+- ESD protection of the pads.

@@ -54,6 +54,8 @@ extracted pa_core; that label is listed in `signoff/pending` as a fault of the t
 | start-up, worst of -20 and 85 C | at most 2 us | 0.416 | 0.606 | 0.280 | idle |
 | transducer gain in transient, -10 dBm | at least 7 dB | 10.06 | 8.53 | 11.11 | function |
 | P1dB at tt, extracted (stretch, unmet) | at least 18 dBm | 17.30 |  |  | pout |
+| model P1dB less transistor P1dB, magnitude | at most 0.5 dB | 0.002 | 0.000 | 0.003 | model |
+| two-tone IM3 at 6 dB output back-off, on the model (stretch) | at most -30 dBc | -31.12 | -30.42 | -31.31 | model |
 
 The rows of the project's own, from the same run:
 
@@ -67,12 +69,17 @@ The rows of the project's own, from the same run:
 | knee current at slow, 0.6 V across the stack (schematic cell) | at least 250 mA | 289.0 | dciv |
 | gain rise from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 2.05 | loadpull |
 | P1dB fall from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 1.71 | loadpull |
+| small-signal gain of the model, at -4 dBm | at least 7 dB | 10.12 (tt), 8.56 (slow), 11.15 (fast) | model_gain |
 | stack current of the drawn core alone (`signoff/pa_core.toml`) | 25 to 60 mA | 36.77 (tt), 34.90 (slow), 38.23 (fast) | core_idle |
 
 The stress rows are judged at slow and at fast, both at 85 C, with the drive at the first step at least
 3 dB past the input P1dB; every device of the circuit is included. The crossings of the specification's
 ranges are in `doc/corners.rst`: two of them miss (P1dB at ss with bcs passives, and lv stress at ff with
-wcs passives at -20 C) and are listed in `signoff/pending`. The behavioural model is not built yet.
+wcs passives at -20 C) and are listed in `signoff/pending`.
+
+The datasheet, `doc/datasheet.rst`, gives every row with the run that made it, the curves, the
+behavioural model's records, device stress, the quiescent point, area and the changes from the
+class-AB original.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 17 minutes on a clean clone, and
@@ -92,7 +99,7 @@ estimate.
 ## Use
 
 On a fresh machine with the tools below, these two commands do all the set-up they need (the Python
-packages numpy, scipy, scikit-rf, matplotlib and pytest, and this package):
+packages numpy, scipy, scikit-rf, matplotlib, pillow and pytest, and this package):
 
     make typical    # draws the core, then simulates the amplifier at tt and 27 C and prints its figures
     make test       # pytest, then signoff run on each configuration in signoff/
@@ -100,7 +107,11 @@ packages numpy, scipy, scikit-rf, matplotlib and pytest, and this package):
 `make layout` draws the core, its wire loads and picture, and the merged extraction. `make loadpull`
 runs the full load-pull grid at tt and redraws `doc/figures/loadpull_tt.png`. `make crossings` runs the
 sparam, function, idle and pout benches at the four crossings of the specification's ranges and writes
-the table of `doc/corners.rst`. The amplifier has no logic, so no OpenROAD flow is built.
+the table of `doc/corners.rst`. `make model` runs the model bench at the three corners, and then
+`make records` runs the two-tone and 52-tone records on the model and draws their plots and the table
+`doc/records.rst`. `make curves` runs pout and sparam at the three corners and draws the datasheet's
+curves. `make datasheet` writes the datasheet's tables from the last whole `signoff run` of
+`signoff/saupa.toml` (`make signoff`). The amplifier has no logic, so no OpenROAD flow is built.
 
 ## Tools
 
@@ -109,7 +120,7 @@ the table of `doc/corners.rst`. The amplifier has no logic, so no OpenROAD flow 
 | ngspice 45 with the kit's OSDI models | every bench |
 | KLayout 0.30 with the kit's PCells, Magic and Netgen | drawing, DRC, extraction and LVS of the core |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices, models and corners |
-| Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pytest | measurements (`saupa/`) and tests |
+| Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pillow, pytest | measurements, the model and its records (`saupa/`), plots and tests |
 | `signoff` | the project's sign-off: `signoff run signoff/saupa.toml` and `signoff/pa_core.toml` |
 
 `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only
@@ -121,8 +132,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 |---|---|
 | `cells/` | one SPICE subcircuit a block: pa_unit, power_cell, bias_gen, pa_core, in_match, out_match, saupa, and the core's wire loads (written by the layout script) |
 | `layout/` | the layout scripts of pa_core and bias_gen, and the finger merge of the extraction |
-| `benches/` | ngspice decks and their post scripts: sparam, pout, function, idle, dciv, drain_z, loadpull, core_idle; the crossings |
-| `saupa/` | measurements: fundamental power by FFT, P1dB, gain, efficiency, K and delta, worst-of picks |
+| `benches/` | ngspice decks and their post scripts: sparam, pout, function, idle, dciv, drain_z, loadpull, core_idle; the model bench; the crossings, records, curves and datasheet tables |
+| `saupa/` | measurements (fundamental power by FFT, P1dB, gain, efficiency, K and delta, worst-of picks) and the behavioural model |
 | `signoff/` | the sign-off configuration, the limits of the specification and the pending list |
-| `doc/` | drawn core, corners and crossings, load-pull, design review and design failures |
+| `doc/` | datasheet, drawn core, corners and crossings, load-pull, design review and design failures |
 | `tests/` | pytest cases of the measurements and the finger merge, and the planted fault patches |
