@@ -2,9 +2,6 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 JOBS ?= 6
-# two jobs over the 8 cores, because the model bench runs two ngspice at once and the last pout run queued
-# behind it would otherwise start only when a model run ends
-SIGNOFF_JOBS ?= 10
 TYPICAL_BENCHES := sparam function pout idle dciv drain_z
 VDD_tt := 1.9
 VDD_slow := 1.8
@@ -35,7 +32,7 @@ pytest: setup
 signoff: setup layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
+		signoff run $$config || exit 1; \
 	done
 
 test: pytest signoff

@@ -327,3 +327,14 @@ tenfold capacitor moved the match toward a lower load, so S21 rose by 1.1 dB at 
 near 3.4 GHz, and spec:gain would not have failed. The slip was moved to the 2f0 trap capacitor, which
 then resonates near 3.7 GHz and loads the drain at 5.8 GHz: S21 falls to 6.59 dB at tt and 4.93 dB at
 slow.
+
+CI time with the model bench
+----------------------------
+
+With the model bench added, ``.ci/run`` took 35 min on a clean clone, over the 30 min aim. signoff
+ran one job a core, so five pout runs and the three model runs (two ngspice each) held every slot,
+and the pout run of p1db_fast_hot_low started only when a model run ended, 16 min in. Ten job slots
+(``signoff run -j 10``) started it with the others, but twelve ngspice threads on 8 cores slowed the pout
+runs at tt and at fast, 85 C past their 20 min limit, and that run failed. The default of one job a core
+is kept and the CI time stays listed in ``signoff/pending``. A shorter model bench (the drive steps
+settle within 0.011 dB in 17 ns) or a pout bench that saves fewer vectors would give the time back.

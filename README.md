@@ -82,7 +82,7 @@ behavioural model's records, device stress, the quiescent point, area and the ch
 class-AB original.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints. On 8 cores `.ci/run` took 35 minutes on a clean clone with `signoff run -j 8` and CI_TIME with the `-j 10` that `make signoff` now uses, and
+`signoff/pending`, which CI prints. On 8 cores `.ci/run` took 35 minutes on a clean clone, over the 30-minute aim (listed in `signoff/pending`), and
 `make typical` 13 minutes, most of it one pout run on the extracted core.
 
 ## Layout
