@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 
 from saupa.measure import MeasurementError, p1db, rollett
-from saupa.runs import case_folder, shown
+from saupa.runs import FIGURE, case_folder, log_figures, rst_table, shown
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from sparam_post import BAND, network  # noqa: E402
@@ -24,7 +24,6 @@ COLOURS = ("black", "tab:blue", "tab:red", "tab:green", "tab:purple", "tab:brown
 TABLE_COLUMNS = ("pin_dbm", "pout_dbm", "gain_db", "de_pct")
 # the post script prints P1dB from unrounded powers, the table to 1 mdB
 P1DB_AGREEMENT_DB = 0.02
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def conditions(case):
@@ -49,19 +48,7 @@ def post_log(case):
     path = case / "post.log"
     if not path.is_file():
         raise MeasurementError(f"{shown(path)}: no such log, so the post script did not run")
-    lines = path.read_text().splitlines()
-    figures = {}
-    for line in lines:
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                value = float("nan")
-            if not np.isfinite(value):
-                raise MeasurementError(f"{shown(path)}: {match.group(1)} is not a finite number")
-            figures[match.group(1)] = value
-    return path, lines, figures
+    return path, path.read_text().splitlines(), log_figures(path)
 
 
 def read_pout(case):
@@ -224,18 +211,11 @@ def write_table(runs, path):
                      f"{figures['p1db_dbm'] - figures['p1db_in_dbm']:.2f}", f"{figures['de_p1db_pct']:.2f}"))
     heads = ("Corner", "VDD (V)", "Temperature (C)", "P1dB (dBm)", "Input P1dB (dBm)", "Low-drive gain (dB)",
              "Gain at P1dB (dB)", "DE at P1dB (%)")
-    widths = [max(len(head), *(len(row[index]) for row in rows)) for index, head in enumerate(heads)]
-    rule = "   " + "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "   " + "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
     folders = ", ".join(f"``{shown(run['folder'])}``" for run in runs)
     first = ", ".join(sorted({f"{run['pout']['pin_dbm'][0]:g}" for run in runs}))
     text = [f"Written by ``benches/curves.py`` from the ``signoff sim`` runs in {folders} (``make curves``).", "",
             f"The low-drive gain is that of the first step of the drive, {first} dBm of available power.", "",
-            ".. table:: Output P1dB at 5.8 GHz (extracted pa_core, signoff sim pout)", "",
-            rule, line(heads), rule] + [line(row) for row in rows] + [rule, ""]
+            ] + rst_table("Output P1dB at 5.8 GHz (extracted pa_core, signoff sim pout)", heads, rows)
     path.write_text("\n".join(text))
 
 

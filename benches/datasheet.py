@@ -1,10 +1,12 @@
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
+
+from saupa.measure import MeasurementError
+from saupa.runs import log_figures, rst_table
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc" / "datasheet.rst"
@@ -88,14 +90,6 @@ def limit(row):
     return " and ".join(bounds) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def rst_table(title, header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = "   " + "  ".join("=" * width for width in widths)
-    out = [f".. table:: {title}", "", rule, "   " + "  ".join(h.ljust(w) for h, w in zip(header, widths)).rstrip(), rule]
-    out += ["   " + "  ".join(str(c).ljust(w) for c, w in zip(line, widths)).rstrip() for line in lines]
-    return out + [rule, ""]
-
-
 def row_table(spec, run):
     table = values(spec)
     lines = []
@@ -125,25 +119,13 @@ def row_table(spec, run):
                      ["Row", "Limit", "tt", "slow", "fast", "Bench", "Netlist", "Status"], lines)
 
 
-def figures(log):
-    found = {}
-    for line in log.read_text().splitlines():
-        match = re.match(r"\s*(\w+) = (\S+)\s*$", line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
-
-
 def stress_table(spec, run):
     columns = []
     for _, folder in STRESS_RUNS:
         log = spec / "pout" / folder / "post.log"
         if not log.is_file():
             fail(f"{log}: no such file")
-        columns.append(figures(log))
+        columns.append(log_figures(log))
     lines = []
     for kind, pair, maximum in STRESS:
         key = f"{kind}_{pair}_peak_v"
@@ -160,7 +142,7 @@ def idle_table(spec, run):
         log = spec / "idle" / folder / "run.log"
         if not log.is_file():
             fail(f"{log}: no such file")
-        found = figures(log)
+        found = log_figures(log)
         missing = [key for key, _, _ in IDLE if key not in found]
         if missing:
             fail(f"{log}: no {', '.join(missing)}")
@@ -196,4 +178,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasurementError as error:
+        fail(error)

@@ -9,7 +9,7 @@ import numpy as np
 
 from saupa.measure import MeasurementError, interpolate_at
 from saupa.model import Amplifier, ModelError, dbm_to_mw, im3_at_backoff, p1db, read_table, two_tone
-from saupa.runs import case_folder, shown
+from saupa.runs import case_folder, rst_table, shown
 
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -312,16 +312,10 @@ def write_table(runs, tones, path):
             f"{point:.2f}", f"{run['p1db_dbm'] - point:.2f}", f"{run['evm_adjacent_dbc']:.1f}")
         rows.append((run["corner"], f"{run['vdd']:.1f}", f"{run['temp']:g}", f"{run['p1db_dbm']:.2f}",
                      f"{run['im3']['im3_dbc']:.1f}") + reached + (f"{run['ofdm_out'][-1]:.2f}",))
-    widths = [max(len(head), *(len(row[index]) for row in rows)) for index, head in enumerate(heads)]
-    rule = "   " + "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "   " + "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
     folders = ", ".join(shown(run["folder"]) for run in runs)
     text = [f".. Written by benches/records.py from the model tables of {folders}.", "",
-            f".. table:: Two-tone and multitone records of the behavioural model at 5.8 GHz, from {origin(runs)}", "",
-            rule, line(heads), rule] + [line(row) for row in rows] + [rule, ""]
+            ] + rst_table(f"Two-tone and multitone records of the behavioural model at 5.8 GHz, from {origin(runs)}",
+                          heads, rows)
     text += textwrap.wrap(
         f"IM3 is taken with two equal tones whose total output power is {BACKOFF_DB:g} dB under the single-tone "
         "P1dB. The multitone record has 52 tones of 64-QAM at 312.5 kHz spacing over "

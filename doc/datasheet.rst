@@ -75,7 +75,7 @@ extracted netlist, and the knee and load-pull rows use the schematic power cell.
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Specification rows, signoff run of commit bb1fbee on a clean clone (.ci/run)
+.. table:: Specification rows, signoff run of commit aadf6f2 on a clean clone (.ci/run)
 
    ====================  ==========  ===========================  =============  ===================  ==========  ================  ================
    Row                   Limit       tt                           slow           fast                 Bench       Netlist           Status
@@ -208,7 +208,7 @@ same 1.6 V. It is met.
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Peak device voltages (V) at P1dB + 3 dB, pout bench on the extracted core, signoff run of commit bb1fbee on a clean clone (.ci/run)
+.. table:: Peak device voltages (V) at P1dB + 3 dB, pout bench on the extracted core, signoff run of commit aadf6f2 on a clean clone (.ci/run)
 
    ============  =======  ==========  ==========  ========  ===========
    Device, pair  Maximum  slow, 85 C  fast, 85 C  tt, 27 C  fast, -20 C
@@ -235,7 +235,7 @@ row holds the longer of both cases.
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Quiescent point, power-down and wake-up, idle bench on the extracted core, signoff run of commit bb1fbee on a clean clone (.ci/run)
+.. table:: Quiescent point, power-down and wake-up, idle bench on the extracted core, signoff run of commit aadf6f2 on a clean clone (.ci/run)
 
    ======  =====  ==================  ======================  ====================  =======================  ====================
    Corner  Temp   Stack current (mA)  Bias rail current (mA)  Quiescent power (mW)  Power-down current (uA)  Wake-up from EN (us)

@@ -1,8 +1,11 @@
+import math
+import re
 from pathlib import Path
 
 from saupa.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def shown(path):
@@ -21,3 +24,33 @@ def case_folder(out, bench):
         names = ", ".join(path.name for path in cases) or "none"
         raise MeasurementError(f"{shown(folder)}: one case folder expected, found {names}")
     return cases[0]
+
+
+def log_figures(path):
+    """The "name = number" lines of a bench's log; a figure that is not a finite number raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{shown(path)}: no such log")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                value = float("nan")
+            if not math.isfinite(value):
+                raise MeasurementError(f"{shown(path)}: {match.group(1)} is not a finite number")
+            figures[match.group(1)] = value
+    return figures
+
+
+def rst_table(title, heads, rows):
+    """Lines of a reStructuredText simple table, indented under its table directive."""
+    widths = [max(len(head), *(len(row[index]) for row in rows)) for index, head in enumerate(heads)]
+    rule = "   " + "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "   " + "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [f".. table:: {title}", "", rule, line(heads), rule] + [line(row) for row in rows] + [rule, ""]
