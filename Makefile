@@ -46,11 +46,13 @@ crossings: setup layout
 	$(PYTHON) benches/crossings.py --jobs 4
 
 # the drawn core, its wire loads and picture, and the netlist that benches simulate; a layout that does
-# not match its schematic leaves no netlist, so signoff run reports the mismatch rather than the build
+# not match its schematic leaves no netlist, so signoff run reports the mismatch rather than the build; the
+# kit's pcells write a preprocessed module to the temp folder under a fixed name, so each tree draws with a
+# temp folder of its own, because the faults' copies are drawn at the same time
 layout:
 	rm -f build/layout/pa_core.spice build/layout/magic/pa_core.spice
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pa_core.py
 	-signoff extract signoff/pa_core.toml pa_core -D extracted= --to build/layout/magic --out build/layout/extract -j 1
 	if [ -f build/layout/magic/pa_core.spice ]; then \
 		$(PYTHON) layout/merge_fingers.py build/layout/magic/pa_core.spice build/layout/pa_core.spice \

@@ -338,3 +338,11 @@ and the pout run of p1db_fast_hot_low started only when a model run ended, 16 mi
 runs at tt and at fast, 85 C past their 20 min limit, and that run failed. The default of one job a core
 is kept and the CI time stays listed in ``signoff/pending``. A shorter model bench (the drive steps
 settle within 0.011 dB in 17 ns) or a pout bench that saves fewer vectors would give the time back.
+
+Shared temp file of the kit's PCells
+------------------------------------
+
+In one CI run the output_cap_slip fault failed in its build: the kit's PCell library writes a
+preprocessed module to the temp folder under a fixed name (via_stack_code_pre.py), and the three
+faults' copies drew their cores at the same time, so one removed the file another was loading. The
+layout target now gives KLayout a temp folder of its own tree (build/layout/tmp).
