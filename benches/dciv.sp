@@ -1,7 +1,8 @@
 dc output characteristic of the power cell at peak gate drive
 .include cells/power_cell.spice
+.include benches/package.spice
 
-Lground vss 0 50p
+Lground vss 0 {lground}
 Vstack drn vss {vdd}
 Vgate gate vss 0.65
 Vcascode cg vss 1.6

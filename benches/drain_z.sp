@@ -2,11 +2,12 @@ drain impedance and output network loss
 .include cells/power_cell.spice
 .include cells/pa_core_wires.spice
 .include cells/out_match.spice
+.include benches/package.spice
 
 * package and supplies
 Vdd supply 0 {vdd}
-Lvdd supply vdd 1n
-Lground vss 0 50p
+Lvdd supply vdd {lsupply}
+Lground vss 0 {lground}
 
 * quiescent cell, the cascode gate from a diode-connected hv finger over 0.9 V
 Vgate gate array_vss 0.65
@@ -24,8 +25,8 @@ Xwires wire_d drn array_vss vss pa_core_wires
 * output network as in the amplifier
 Vnetwork drn net_d 0
 Xout net_d rfout vdd vss out_match
-Cpad_out rfout vss 60f
-Lbond_out rfout load 0.5n
+Cpad_out rfout vss {cpad}
+Lbond_out rfout load {lbond}
 Rload load 0 50
 
 Idrive array_vss array_drn dc 0 ac 1

@@ -8,26 +8,21 @@ saupa whole amplifier from enable at -10 dBm
 .include cells/in_match.spice
 .include cells/out_match.spice
 .include cells/saupa.spice
+.include benches/package.spice
 
 .param f0=5.8g pin=-10 wake=10n rf=2u
 
-* package: bonds, pads, ground of eight downbonds
-Lground chipgnd 0 50p
+* supplies, enable and load
 Vsupply supply 0 {vdd}
-Lsupply supply vdd 1n
 Vbiasrail biasrail 0 {vbias}
-Lbiasrail biasrail vbias 1n
 Venable enable 0 pwl(0 0 {wake} 0 {wake+1n} {vbias})
 Renable enable en 1k
-Cpadin rfin chipgnd 60f
-Cpadout rfout chipgnd 60f
-Lbondout rfout load 0.5n
 Rload load 0 50
+xpackage source rfin rfout load supply vdd biasrail vbias chipgnd package
 
 * drive: available power pin from a 50 ohm source, once the bias has woken
 Vdrive drive 0 sin(0 {sqrt(0.4*pwr(10, pin/10))} {f0} {rf})
 Rsource drive source 50
-Lbondin source rfin 0.5n
 
 xdut rfin rfout vdd vbias en chipgnd saupa
 

@@ -8,6 +8,7 @@ saupa idle bench with rail ramps, enable edges and power-down
 .include cells/in_match.spice
 .include cells/out_match.spice
 .include cells/saupa.spice
+.include benches/package.spice
 
 .options method=gear reltol=1e-4
 
@@ -17,16 +18,10 @@ Vvbias vbias_source 0 PWL(0 0 1u {vbias} 12.5u {vbias} 13u 0 16u 0 17u {vbias} 2
 Ven en_source 0 PWL(0 0 1u {vbias} 5u {vbias} 5.001u 0 9u 0 9.001u {vbias} 12u {vbias} 12.001u 0 18u 0 18.001u {vbias} 21u {vbias})
 Ren en_source en 1k
 
-* package
-Lvdd vdd_source vdd 1n
-Lvbias vbias_source vbias 1n
-Lground chipgnd 0 50p
-Cpadin rfin chipgnd 60f
-Lbondin rfin rfin_bond 0.5n
+* terminations
 Rsource rfin_bond 0 50
-Cpadout rfout chipgnd 60f
-Lbondout rfout rfout_bond 0.5n
 Rload rfout_bond 0 50
+xpackage rfin_bond rfin rfout rfout_bond vdd_source vdd vbias_source vbias chipgnd package
 
 xdut rfin rfout vdd vbias en chipgnd saupa
 

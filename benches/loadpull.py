@@ -83,6 +83,7 @@ def deck(r, x, folder, harmonic):
 .include {env['SIGNOFF_NETLIST']}
 .include {ROOT / 'cells' / 'power_cell.spice'}
 .include {ROOT / 'cells' / 'bias_gen.spice'}
+.include {ROOT / 'benches' / 'package.spice'}
 .include {harmonic}
 .options method=gear reltol=1e-4
 
@@ -100,11 +101,11 @@ Iprobe 0 bond_in dc 0 ac 1
 Rprobe bond_in 0 100k
 
 * package
-Lbond_in bond_in rfin 0.5n
-Cpad_in rfin vss 60f
-Lvdd supply vdd 1n
+Lbond_in bond_in rfin {{lbond}}
+Cpad_in rfin vss {{cpad}}
+Lvdd supply vdd {{lsupply}}
 Vdd supply 0 {{vdd}}
-Lground vss 0 50p
+Lground vss 0 {{lground}}
 
 * bias from the amplifier's own generator, with an ideal bypass at the cascode gate
 Cblock_in rfin gate 20p

@@ -62,21 +62,17 @@ wrdata ac.txt v(load)
 .include {environment['SIGNOFF_NETLIST']}
 .include {ROOT / 'cells' / 'pa_core_wires.spice'}
 .include {ROOT / 'cells' / 'saupa.spice'}
+.include {ROOT / 'benches' / 'package.spice'}
 
 .param f0={GHZ}
 
-* package: bonds, pads, ground of eight downbonds
-Lground chipgnd 0 50p
+* supplies, enable and load
 Vsupply supply 0 {{vdd}}
-Lsupply supply vdd 1n
 Vbiasrail biasrail 0 {{vbias}}
-Lbiasrail biasrail vbias 1n
 Venable enable 0 {{vbias}}
 Renable enable en 1k
-Cpadin rfin chipgnd 60f
-Cpadout rfout chipgnd 60f
-Lbondout rfout load 0.5n
 Rload load 0 50
+xpackage source rfin rfout load supply vdd biasrail vbias chipgnd package
 
 * drive: available power in dBm, each step held 22 ns
 Vlevel level 0 pwl(
@@ -85,7 +81,6 @@ Bdrive drive 0 v=sqrt(0.4*pwr(10, v(level)/10))*sin(2*pi*f0*time)
 * the series source drives the .ac alone and is 0 V in the transient
 Vsmall series drive dc 0 ac 1
 Rsource series source 50
-Lbondin source rfin 0.5n
 
 xdut rfin rfout vdd vbias en chipgnd saupa
 

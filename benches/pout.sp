@@ -8,21 +8,17 @@ saupa output power, efficiency and device stress at 5.8 GHz
 .include cells/in_match.spice
 .include cells/out_match.spice
 .include cells/saupa.spice
+.include benches/package.spice
 
 .param f0=5.8g
 
-* package: bonds, pads, ground of eight downbonds
-Lground chipgnd 0 50p
+* supplies, enable and load
 Vsupply supply 0 {vdd}
-Lsupply supply vdd 1n
 Vbiasrail biasrail 0 {vbias}
-Lbiasrail biasrail vbias 1n
 Venable enable 0 {vbias}
 Renable enable en 1k
-Cpadin rfin chipgnd 60f
-Cpadout rfout chipgnd 60f
-Lbondout rfout load 0.5n
 Rload load 0 50
+xpackage source rfin rfout load supply vdd biasrail vbias chipgnd package
 
 * drive: available power in dBm, 2 dB steps then 0.5 dB across compression
 * the last step is 16 dBm, 3 dB past the 11.4 dBm input P1dB at slow and -20 C with a margin
@@ -36,7 +32,6 @@ Vlevel level 0 pwl(
 + 572.2n 15 594n 15 594.2n 15.5 616n 15.5 616.2n 16 638n 16)
 Bdrive drive 0 v=sqrt(0.4*pwr(10, v(level)/10))*sin(2*pi*f0*time)
 Rsource drive source 50
-Lbondin source rfin 0.5n
 
 xdut rfin rfout vdd vbias en chipgnd saupa
 

@@ -8,23 +8,18 @@ saupa small-signal s-parameters from 0.5 to 20 GHz
 .include cells/in_match.spice
 .include cells/out_match.spice
 .include cells/saupa.spice
+.include benches/package.spice
 
-* package: bonds, pads, ground of eight downbonds
-Lground chipgnd 0 50p
+* supplies and enable
 Vsupply supply 0 {vdd}
-Lsupply supply vdd 1n
 Vbiasrail biasrail 0 {vbias}
-Lbiasrail biasrail vbias 1n
 Venable enable 0 {vbias}
 Renable enable en 1k
-Cpadin rfin chipgnd 60f
-Cpadout rfout chipgnd 60f
 
 * 50 ohm ports behind the rf bonds
 Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
-Lbondin port1 rfin 0.5n
 Vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
-Lbondout port2 rfout 0.5n
+xpackage port1 rfin rfout port2 supply vdd biasrail vbias chipgnd package
 
 xdut rfin rfout vdd vbias en chipgnd saupa
 

@@ -417,12 +417,14 @@ print(f"bus coupling: {coupling:.3f} at {spacing:.1f} um")
 
 with open(f"{OUT}/pa_core_wires.spice", "w") as deck:
     deck.write("* written by layout/pa_core.py (make layout) from the drawn drain and ground buses\n")
+    deck.write("* kbus is the estimated coupling of the two buses, a parameter so that benches can set it to 0\n")
+    deck.write(f".param kbus={coupling:.3f}\n")
     deck.write(".subckt pa_core_wires ARRAY_DRN DRN ARRAY_VSS VSS\n")
     for name, port, array in (("drain", "DRN", "ARRAY_DRN"), ("ground", "VSS", "ARRAY_VSS")):
         inductance, resistance = wires[name]
         deck.write(f"L{name} {port} {name}_wire {inductance:.4f}n\n")
         deck.write(f"R{name} {name}_wire {array} {resistance:.5f}\n")
-    deck.write(f"Kbuses Ldrain Lground {coupling:.3f}\n")
+    deck.write("Kbuses Ldrain Lground {kbus}\n")
     deck.write(".ends\n")
 
 # picture
