@@ -11,7 +11,7 @@ TEMP_slow := 85
 TEMP_fast := -20
 CORNERS := tt slow fast
 
-.PHONY: setup typical test pytest signoff loadpull crossings layout model records curves datasheet
+.PHONY: setup typical test pytest signoff loadpull crossings layout model records curves datasheet touchstone
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pillow pytest
@@ -84,3 +84,11 @@ curves: setup layout
 # the tables of doc/datasheet.rst, from the last whole signoff run of saupa (make signoff or make test)
 datasheet:
 	$(PYTHON) benches/datasheet.py build/signoff/saupa/spec
+
+# s-parameters of the whole amplifier at each corner's own temperature and supply, as touchstone files
+touchstone: setup layout
+	rm -rf $(foreach corner,$(CORNERS),build/touchstone/$(corner))
+	mkdir -p build/touchstone
+	$(foreach corner,$(CORNERS),signoff sim signoff/saupa.toml sparam --corner $(corner) --at temp=$(TEMP_$(corner)) \
+		--at vdd=$(VDD_$(corner)) --samples 0 --out build/touchstone/$(corner) -j 1 > build/touchstone/$(corner).log 2>&1 &) wait
+	$(PYTHON) benches/touchstone.py $(foreach corner,$(CORNERS),build/touchstone/$(corner)) --to build/touchstone

@@ -6,6 +6,7 @@ from saupa.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+NOMINAL = re.compile(r"^[a-z0-9]+(_temp_-?[\d.]+)?(_vdd_[\d.]+)?$")
 
 
 def shown(path):
@@ -15,11 +16,15 @@ def shown(path):
 
 
 def case_folder(out, bench):
-    """The one case folder that signoff sim left for bench under its --out folder."""
+    """The one case folder that signoff sim left for bench under its --out folder, at the stated package.
+
+    Rows that set a package parameter (kbus, lground) leave case folders of their own beside it, named
+    after the parameters, and those are passed over.
+    """
     folder = Path(out) / "spec" / bench
     if not folder.is_dir():
         raise MeasurementError(f"{shown(folder)}: no such folder, so {bench} was not run there")
-    cases = sorted(path for path in folder.iterdir() if path.is_dir())
+    cases = sorted(path for path in folder.iterdir() if path.is_dir() and NOMINAL.match(path.name))
     if len(cases) != 1:
         names = ", ".join(path.name for path in cases) or "none"
         raise MeasurementError(f"{shown(folder)}: one case folder expected, found {names}")
