@@ -77,7 +77,8 @@ def qualifier(where, count):
     text = []
     for word in words:
         key, value = word.split("=")
-        text.append(f"{value} C" if key == "temp" else f"{value} V")
+        text.append({"temp": f"{value} C", "vdd": f"{value} V", "kbus": f"bus coupling {value}",
+                     "lground": f"{value}H ground"}.get(key, f"{key} {value}"))
     return ", ".join(text)
 
 

@@ -32,8 +32,9 @@ clone that CI runs) on the drawn core: pa_core is simulated as its extraction, w
 fingers merged, the bus inductance of `cells/pa_core_wires.spice` reattached, and in_match and out_match
 on the schematic. The benches state the package: 0.5 nH bonds and 60 fF pads at RFIN and RFOUT, 1 nH at
 VDD and VBIAS, and 50 pH of ground. `signoff sim signoff/saupa.toml BENCH --corner CORNER` repeats a
-figure. signoff labels each of them "schematic" in `spec/values.csv`, although the run folders hold the
-extracted pa_core; that label is listed in `signoff/pending` as a fault of the tool.
+figure. `spec/values.csv` labels each of them "schematic", because signoff gives that label to a figure
+whenever any cell of its bench is simulated from its schematic, and in_match, out_match and pa_unit are,
+by design; the run folders hold the extracted pa_core.
 
 | Figure | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
