@@ -30,8 +30,10 @@ RFIN -bond- in_match ------------- RFG ---- G   D ---- DRN -+- out_match -bond- 
 Every figure below is from one `signoff run signoff/saupa.toml` (its `spec/values.csv`, in the clean
 clone that CI runs) on the drawn core: pa_core is simulated as its extraction, with each device's
 fingers merged, the bus inductance of `cells/pa_core_wires.spice` reattached, and in_match and out_match
-on the schematic. The benches state the package: 0.5 nH bonds and 60 fF pads at RFIN and RFOUT, 1 nH at
-VDD and VBIAS, and 50 pH of ground. `signoff sim signoff/saupa.toml BENCH --corner CORNER` repeats a
+on the schematic. Every bench includes the package of `benches/package.spice`: 0.5 nH bonds and 60 fF pads
+at RFIN and RFOUT, 1 nH at VDD and VBIAS, and 50 pH of ground. The ground (`lground`) and the estimated
+coupling of the core's drain and ground buses (`kbus`, 0.516 from the layout script) are parameters, and
+the rows k_bare and delta_bare hold stability with no coupling and a 75 pH ground. `signoff sim signoff/saupa.toml BENCH --corner CORNER` repeats a
 figure. `spec/values.csv` labels each of them "schematic", because signoff gives that label to a figure
 whenever any cell of its bench is simulated from its schematic, and in_match, out_match and pa_unit are,
 by design; the run folders hold the extracted pa_core.
@@ -111,7 +113,9 @@ sparam, function, idle and pout benches at the four crossings of the specificati
 the table of `doc/corners.rst`. `make model` runs the model bench at the three corners, and then
 `make records` runs the two-tone and 52-tone records on the model and draws their plots and the table
 `doc/records.rst`. `make curves` runs pout and sparam at the three corners and draws the datasheet's
-curves. `make datasheet` writes the datasheet's tables from the last whole `signoff run` of
+curves. `make touchstone` writes the S-parameters of the whole amplifier at tt, slow and fast as Touchstone
+files under `build/touchstone/`, with the package stated in their comment lines, for system simulation.
+`make datasheet` writes the datasheet's tables from the last whole `signoff run` of
 `signoff/saupa.toml` (`make signoff`). The amplifier has no logic, so no OpenROAD flow is built.
 
 ## Tools
@@ -133,7 +137,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 |---|---|
 | `cells/` | one SPICE subcircuit a block: pa_unit, power_cell, bias_gen, pa_core, in_match, out_match, saupa, and the core's wire loads (written by the layout script) |
 | `layout/` | the layout scripts of pa_core and bias_gen, and the finger merge of the extraction |
-| `benches/` | ngspice decks and their post scripts: sparam, pout, function, idle, dciv, drain_z, loadpull, core_idle; the model bench; the crossings, records, curves and datasheet tables |
+| `benches/` | the package that every bench includes; ngspice decks and their post scripts: sparam, pout, function, idle, dciv, drain_z, loadpull, core_idle; the model bench; the crossings, records, curves, Touchstone files and datasheet tables |
 | `saupa/` | measurements (fundamental power by FFT, P1dB, gain, efficiency, K and delta, worst-of picks) and the behavioural model |
 | `signoff/` | the sign-off configuration, the limits of the specification and the pending list |
 | `doc/` | datasheet, drawn core, corners and crossings, load-pull, design review and design failures |
