@@ -139,7 +139,7 @@ def straps(cell, device, x, width, ends):
     return centres
 
 
-def gate_strap(cell, device, x, y, below, east=None):
+def gate_strap(cell, device, x, y, below, east=None, west=None):
     """A poly bar over the finger ends, contacted under a Metal1 bar. Returns the Metal1 bar's y range."""
     polys = shapes_of(device, POLY)
     x0, x1 = x + polys[0].left, x + polys[-1].right
@@ -150,8 +150,20 @@ def gate_strap(cell, device, x, y, below, east=None):
         edge = y + polys[0].top - 0.08
         poly, metal = (edge, edge + 0.43), (edge + 0.1, edge + 0.36)
     box(cell, POLY, x0, poly[0], x1, poly[1])
-    box(cell, M1, x0, metal[0], east or x1, metal[1])
+    box(cell, M1, west or x0, metal[0], east or x1, metal[1])
     cuts(cell, CONT, x0, metal[0], x1, metal[1], (0.1, 0.05))
+    return metal
+
+
+def gap_strap(cell, device, bottom, top, west, east):
+    """A poly bar across the gap between two stacked parts, contacted under a Metal1 bar. Returns the bar's y range."""
+    polys = shapes_of(device, POLY)
+    x0, x1 = polys[0].left, polys[-1].right
+    middle = (bottom + top) / 2
+    box(cell, POLY, x0, bottom + 0.07, x1, top - 0.07)
+    metal = (bottom + 0.18, top - 0.18)
+    box(cell, M1, west, metal[0], east, metal[1])
+    cuts(cell, CONT, x0, middle - 0.08, x1, middle + 0.08, (0.1, 0))
     return metal
 
 
@@ -168,8 +180,9 @@ HV_TOP = HV_Y + HV_PARTS * hv_active.height() + (HV_PARTS - 1) * HV_GAP
 TIE = (2.9, 3.5)
 MID = (4.0, 4.8)
 VG_LINE = (4.1, 4.7)
+VG_SENSE = (3.3, 3.8)
 VSS_PLATE = (-0.2, 3.0)
-LEAD = (13.9, 14.6)
+LEAD = (13.89, 14.69)
 RFG_BUS = (-5.0, -2.5)
 VCG_BUS = (-9.8, -5.5)
 VCG_TM1 = (-11.4, -5.5)
@@ -205,21 +218,26 @@ for part in range(HV_PARTS):
             path["drain"][VIA1] += cuts(unit, VIA1, centre - 0.15, pad - 0.25, centre + 0.15, pad + 0.25)
             path["drain"][VIA2] += cuts(unit, VIA2, centre - 0.15, pad - 0.25, centre + 0.15, pad + 0.25)
     if part:
-        for finger in shapes_of(hv, POLY):
-            box(unit, POLY, finger.left, y - HV_GAP - 0.2, finger.right, y + 0.2)
+        top_strap = gap_strap(unit, hv, y - HV_GAP, y, LEAD[0] - PITCH, LEAD[1])
 for centre in [strip.center().x for strip in shapes_of(hv, M1)][::2]:
     box(unit, M2, centre - 0.25, MID[0], centre + 0.25, HV_TOP)
-hv_gate = gate_strap(unit, hv, 0, HV_Y, below=True, east=LEAD[1])
+# Every part has a gate strap of its own (the ones above in the gaps), because through the poly of the parts
+# below the far part saw 25 squares. Each strap runs on west to the lead of the neighbouring unit as well.
+gate_strap(unit, hv, 0, HV_Y, below=True, east=LEAD[1], west=LEAD[0] - PITCH)
 box(unit, TGO, hv.dbbox().left, TIE[1] + 0.3, hv.dbbox().right, HV_TOP + 0.52)
 
 # mid node strap
 box(unit, M2, 0, MID[0], hv_active.right, MID[1])
 
 # hv gate lead to the cascode gate bus
-box(unit, M1, LEAD[0], VCG_BUS[0] + 0.3, LEAD[1], hv_gate[1])
-box(unit, M2, LEAD[0], VCG_BUS[0] + 0.3, LEAD[1], VCG_BUS[1] - 0.1)
-cuts(unit, VIA1, LEAD[0], VCG_BUS[0] + 0.3, LEAD[1], VCG_BUS[1] - 0.1)
-cuts(unit, VIA2, LEAD[0], VCG_BUS[0] + 0.3, LEAD[1], VCG_BUS[1] - 0.1)
+lead_pad = (0.5, VCG_BUS[0] + 0.3, LEAD[1], VCG_BUS[1] - 0.1)
+box(unit, M1, LEAD[0], VCG_BUS[0] + 0.3, LEAD[1], top_strap[1])
+box(unit, M2, LEAD[0], RFG_BUS[1] + 0.25, LEAD[1], top_strap[1])
+cuts(unit, VIA1, LEAD[0], RFG_BUS[1] + 0.25, LEAD[1], top_strap[1])
+box(unit, M1, *lead_pad)
+box(unit, M2, *lead_pad)
+cuts(unit, VIA1, *lead_pad)
+cuts(unit, VIA2, *lead_pad)
 
 # gate resistor
 south, north = shapes_of(rgate, M1)
@@ -286,6 +304,7 @@ bar = (replica_x + polys[0].left, replica_x + polys[-1].right)
 box(core, M2, bar[0], replica_gate[0] + 0.05, bar[1], VG_LINE[1])
 cuts(core, VIA1, bar[0], replica_gate[0] + 0.055, bar[1], replica_gate[1] - 0.015, (0.05, 0))
 cuts(core, VIA2, bar[0], VG_LINE[0], bar[1], VG_LINE[1])
+cuts(core, VIA2, bar[0], VG_SENSE[0], bar[1], VG_SENSE[1])
 stack(core, M3, M5, slot, VSS_PLATE[0], slot + SLOT, VSS_PLATE[1])
 cuts(core, TV1, slot + 0.21, VSS_PLATE[0] + 0.1, slot + SLOT - 0.21, VSS_TM1[1] - 0.42, (0, 0))
 
@@ -297,13 +316,16 @@ place(core, feed, feed_x, feed_y)
 box(core, M2, feed_x + south.left, RFG_BUS[1], feed_x + south.right, feed_y + south.top)
 cuts(core, VIA1, feed_x + south.left, feed_y + south.bottom, feed_x + south.right, feed_y + south.top, (0.05, 0.055))
 box(core, M2, feed_x + north.left, feed_y + north.bottom, feed_x + north.right, feed_y + north.top)
-box(core, M3, feed_x + north.left, feed_y + north.bottom, feed_x + north.right, VG_LINE[1])
+box(core, M3, feed_x + north.left, feed_y + north.bottom, feed_x + north.right, VG_SENSE[1])
 cuts(core, VIA1, feed_x + north.left, feed_y + north.bottom, feed_x + north.right, feed_y + north.top, (0.05, 0.055))
 cuts(core, VIA2, feed_x + north.left, feed_y + north.bottom, feed_x + north.right, feed_y + north.top, (0.05, 0.055))
 
 # buses
 WEST = feed_x - 0.5
 box(core, M3, WEST, VG_LINE[0], bar[1], VG_LINE[1])
+# The replica's current (0.9 mA at tt) comes along the VG line and drops 20 mV in its 23 ohm, so the feed
+# taps the replica's gate through a line of its own, which carries no dc current.
+box(core, M3, feed_x + north.left, VG_SENSE[0], bar[1], VG_SENSE[1])
 stack(core, M2, M5, WEST, RFG_BUS[0], ROW_END, RFG_BUS[1])
 stack(core, M3, M5, WEST, VCG_BUS[0], ROW_END, VCG_BUS[1])
 box(core, TM1, WEST, VCG_TM1[0], ROW_END, VCG_TM1[1])
@@ -333,13 +355,18 @@ for branch in range(BRANCHES):
     box(core, M5, x0 - 0.6, parts_y[-1] - 1.0, x1 + 0.6, cap_bottom)
     rx = centre - RBYPASS["w"] / BYPASS_PARTS / 2
     riser = (x1 + 1.4, x1 + 5.0)
+    # A part's ground head carries its whole current 58 um along to the riser, 4 ohm a part in the head's
+    # Metal1 and Metal2 alone, so the head gets Metal2 to Metal4 down to the part below.
     for y in parts_y:
         place(core, part, rx, y)
         stack(core, M1, M5, rx + part_north.left, y + part_north.bottom, rx + part_north.right, y + part_north.top)
-        box(core, M2, rx + part_south.left, y + part_south.bottom, riser[0] + 0.5, y + part_south.top)
+        for metal in (M2, M3, M4):
+            box(core, metal, rx + part_south.left, y - 1.0, riser[0] + 0.5, y + part_south.top)
+        for cut in (VIA2, VIA3):
+            cuts(core, cut, rx + part_south.left, y - 1.0, riser[0] - 0.3, y + part_south.top)
         cuts(core, VIA1, rx + part_south.left, y + part_south.bottom, rx + part_south.right, y + part_south.top, (0.05, 0.055))
-    stack(core, M2, TM2, riser[0], parts_y[-1] + part_south.bottom, riser[1], parts_y[0] + part_south.top)
-    box(core, TM2, sum(riser) / 2 - 5.0, parts_y[-1] + part_south.bottom, sum(riser) / 2 + 5.0, VSS_TM2[1])
+    stack(core, M2, TM2, riser[0], parts_y[-1] - 1.0, riser[1], parts_y[0] + part_south.top)
+    box(core, TM2, sum(riser) / 2 - 10.0, parts_y[-1] - 1.0, sum(riser) / 2 + 10.0, VSS_TM2[1])
 
 # bias generator beside the row, its Metal3 pins joined through vertical Metal4 jogs
 bias, pins = bias_gen.draw(layout, "cells/bias_gen.spice", ("XMreplica",), side="right")
