@@ -232,8 +232,9 @@ box(unit, M2, 0, MID[0], hv_active.right, MID[1])
 # hv gate lead to the cascode gate bus
 lead_pad = (0.5, VCG_BUS[0] + 0.3, LEAD[1], VCG_BUS[1] - 0.1)
 box(unit, M1, LEAD[0], VCG_BUS[0] + 0.3, LEAD[1], top_strap[1])
-box(unit, M2, LEAD[0], RFG_BUS[1] + 0.25, LEAD[1], top_strap[1])
-cuts(unit, VIA1, LEAD[0], RFG_BUS[1] + 0.25, LEAD[1], top_strap[1])
+# Metal2 stops short of the hv source straps, where it added 5 fF a unit from the mid node to the lead.
+box(unit, M2, LEAD[0], RFG_BUS[1] + 0.25, LEAD[1], MID[0] - 0.3)
+cuts(unit, VIA1, LEAD[0], RFG_BUS[1] + 0.25, LEAD[1], MID[0] - 0.3)
 box(unit, M1, *lead_pad)
 box(unit, M2, *lead_pad)
 cuts(unit, VIA1, *lead_pad)
