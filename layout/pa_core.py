@@ -217,12 +217,12 @@ for part in range(HV_PARTS):
             box(unit, M2, centre - 0.15, pad - 0.25, centre + 0.15, pad + 0.25)
             path["drain"][VIA1] += cuts(unit, VIA1, centre - 0.15, pad - 0.25, centre + 0.15, pad + 0.25)
             path["drain"][VIA2] += cuts(unit, VIA2, centre - 0.15, pad - 0.25, centre + 0.15, pad + 0.25)
+    # Every part gets a gate strap of its own (the lowest one below), because through the poly of the parts
+    # below, the far part saw 25 squares. The straps also run west to the next unit's lead.
     if part:
         top_strap = gap_strap(unit, hv, y - HV_GAP, y, LEAD[0] - PITCH, LEAD[1])
 for centre in [strip.center().x for strip in shapes_of(hv, M1)][::2]:
     box(unit, M2, centre - 0.25, MID[0], centre + 0.25, HV_TOP)
-# Every part has a gate strap of its own (the ones above in the gaps), because through the poly of the parts
-# below the far part saw 25 squares. Each strap runs on west to the lead of the neighbouring unit as well.
 gate_strap(unit, hv, 0, HV_Y, below=True, east=LEAD[1], west=LEAD[0] - PITCH)
 box(unit, TGO, hv.dbbox().left, TIE[1] + 0.3, hv.dbbox().right, HV_TOP + 0.52)
 
