@@ -20,6 +20,12 @@ sg13_lv_nmos device and, above a substrate tie and the Metal2 mid-node strap, it
 three stacked parts of 16 fingers. The lv sources rise to the ground bus and the hv drains to the drain
 bus through via stacks over each device.
 
+Each of the three parts of a unit's hv device has its own contacted gate strap. Part 0 keeps its strap
+below, and a contacted poly bar in each 0.6 um gap between parts, under a Metal1 bar, serves the part
+above and the part below it, so no gate current runs along the poly of another part. The three Metal1
+bars join the unit's gate lead at the east and the next unit's lead at the west, and the lead meets the
+VCG bus through a 14.2 um by 3.9 um Metal1 and Metal2 pad with 232 cuts of each via.
+
 The replica of the bias mirror sits in a 10 um slot between units 10 and 11, with the unit's finger
 width, length and orientation and a shorted one-finger dummy on each side. It shares the array's
 temperature and gradients. Its sizes are read from ``cells/bias_gen.spice``.
@@ -74,6 +80,38 @@ cuts of every level.
 The inductance of the buses sits between the array and the 2f0 trap of out_match, so the trap is tuned
 against the loop it closes and the second harmonic is measured at the array's drain node
 (``ARRAY_DRN`` of the top cell).
+
+Resistance that the extraction does not see
+--------------------------------------------
+
+Magic extracts capacitance alone, so the resistance of the nets on the RF path was estimated from the
+drawing with the kit's typical sheet resistances (Metal1 0.110 and Metal2 to Metal5 0.088 ohm a square,
+GatPoly 7 ohm a square, a contact 15 ohm and a via 9 ohm). A run that is loaded evenly along its length
+counts at its power-equivalent resistance. Figures are over the whole array.
+
+=================================  ==========  ==========================================================
+Net                                Resistance  Note
+=================================  ==========  ==========================================================
+hv gate poly                       0.014 ohm   0.27 ohm before each part had its own strap
+hv gate straps and contacts        0.018 ohm   three Metal1 bars, fed from both ends
+hv gate leads                      0.09 ohm    0.20 ohm with the former 8 cuts of Via1 and Via2 in series
+VCG bus                            3 mohm      TopMetal1 over Metal3 to Metal5, four taps
+bypass resistor heads              0.048 ohm   Metal2 to Metal4; the former 0.25 ohm doubled the bypass
+bypass strip to VSS                0.017 ohm   TopMetal2, 20 um wide
+RFG bus                            0.92 ohm    8.7 % over the 10.6 ohm of gate resistors; not changed
+lv gate straps, fingers, contacts  0.14 ohm    1.4 % of a unit's 212 ohm gate resistor
+=================================  ==========  ==========================================================
+
+The cascode-gate path in all fell from about 0.59 to 0.12 ohm, against the 0.25 ohm of the bypass. With
+these estimates entered as series resistors in a copy of the extracted netlist, S21 at tt is 9.99 dB
+against 10.10 dB from the extraction alone (9.61 dB against 10.18 dB before the straps). The RFG bus is
+fed at its west end. Feeding it at the middle would bring it to about 0.23 ohm, but the VCG bus lies
+below it and the VSS TopMetal1 above, so in_match would have to meet the core elsewhere.
+
+The gate feed takes its bias on a Metal3 sense line of its own from the replica's gate. The line that
+carries the replica's current (23 ohm, 0.86 mA at tt) drops 20 mV, and while the feed shared it that
+drop reached the unit gates. With 23 ohm in the replica's path in a copy of the extracted netlist, the
+stack current rose from 37.1 to 43.6 mA at tt and from 38.6 to 46.1 mA at fast.
 
 Extraction
 ----------

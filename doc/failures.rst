@@ -346,3 +346,15 @@ In one CI run the output_cap_slip fault failed in its build: the kit's PCell lib
 preprocessed module to the temp folder under a fixed name (via_stack_code_pre.py), and the three
 faults' copies drew their cores at the same time, so one removed the file another was loading. The
 layout target now gives KLayout a temp folder of its own tree (build/layout/tmp).
+
+Gate straps of the stacked hv parts
+-----------------------------------
+
+Drawing a contacted strap in each gap between the stacked hv parts failed three times before it was
+clean. The widened gate lead first ran its Metal2 0.20 um from the next unit's hv source strap (18 errors
+of rule M2.b), and was moved 10 nm west. A wider ground band under the bypass resistor heads then
+overlapped the next part's head, so LVS shorted the rppd parts and merged the capacitors, and its via
+arrays overlapped the riser's (1,296 errors of V2.a and V3.a). At 1.05 um the band still broke the wide
+metal spacing of M2.e to M4.e by 20 nm, and it is now 1.0 um. Last, a Metal2 run of the lead over its
+whole height added 85 fF between the mid node and VCG and cost 0.12 dB of S21 at tt. It now stops below
+the mid strap, which costs almost nothing in resistance.
