@@ -39,6 +39,10 @@ xdut rfin rfout vdd vbias en chipgnd saupa
 .control
 set num_threads=1
 set filetype=binary
+* the post script lists the vectors that it reads, the terminals of every device among them, because
+* node names are known only at run time, and if it fails only the drive level is saved and the post
+* script stops on the missing vectors
+save v(level) `python3 $ROOT/benches/pout_post.py --saves`
 tran 2p 638n 0 4p
 write pout.raw
 .endc

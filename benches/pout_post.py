@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -10,6 +11,7 @@ from saupa.spice import peak_stress, read_raw, terminals, transistors
 FREQUENCY = 5.8e9
 LOAD = 50.0
 SETTLED = 5e-9
+MIDS = [f"v(xdut.xcore.xcell.x{unit}.mid)" for unit in (1, 10, 20)]
 
 
 def steps(time, level):
@@ -24,16 +26,20 @@ def steps(time, level):
     return found
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def wanted(folder):
+    """The devices of the netlist in folder, and the vectors that are read, the devices' terminals among them."""
     netlist = "\n".join(path.read_text() for path in sorted(folder.glob("*.sp*")))
     devices = transistors(netlist)
     if not devices:
         raise MeasurementError("no kit transistor found in the netlist")
-    mids = [f"v(xdut.xcore.xcell.x{unit}.mid)" for unit in (1, 10, 20)]
-    top = ["time", "v(level)", "v(load)", "v(supply)", "i(vsupply)", "v(xdut.drn)", "v(xdut.array_drn)", "v(xdut.rfg)",
-           "v(chipgnd)"] + mids
-    vectors = read_raw(folder / "pout.raw", top + terminals(devices))
+    names = ["time", "v(level)", "v(load)", "v(supply)", "i(vsupply)", "v(xdut.drn)", "v(xdut.array_drn)",
+             "v(xdut.rfg)", "v(chipgnd)"] + MIDS
+    return devices, names + [name for name in terminals(devices) if name not in names]
+
+
+def main(folder):
+    devices, names = wanted(folder)
+    vectors = read_raw(folder / "pout.raw", names)
 
     time = vectors["time"]
     supply = vectors["v(supply)"]
@@ -68,7 +74,7 @@ def main():
     mask = (time >= stress["start"]) & (time <= stress["stop"])
     peaks = peak_stress(vectors, devices, mask)
     ground = vectors["v(chipgnd)"][mask]
-    mid_peak = max(float(np.max(vectors[name][mask] - ground)) for name in mids)
+    mid_peak = max(float(np.max(vectors[name][mask] - ground)) for name in MIDS)
 
     print(f"p1db_dbm = {pout_1db:.3f}")
     print(f"p1db_in_dbm = {pin_1db:.3f}")
@@ -88,8 +94,15 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--saves", action="store_true", help="print the vectors to save, for the deck's save command")
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        main()
+        if args.saves:
+            print(" ".join(wanted(folder)[1][1:]))
+        else:
+            main(folder)
     except (MeasurementError, KeyError) as error:
         print(f"pout: {error}", file=sys.stderr)
         sys.exit(1)
