@@ -44,7 +44,48 @@ set filetype=binary
 * node names are known only at run time, and if it fails only the drive level is saved and the post
 * script stops on the missing vectors
 save v(level) `python3 $ROOT/benches/pout_post.py --saves`
+
+* early end
+* the run pauses at the end of each step and stops 3.5 dB of drive past the first step whose gain, from
+* the rms load voltage over its last 5 ns, is 1 dB under that of the first step, because no figure is
+* taken past the stress step; harmonics only raise the rms, so the input P1dB and the step 3 dB past it
+* lie within the run
+* delete all clears the breakpoint just met, which would stop the run again at once, and the saves
+* already in force stay
+let step = 17n
+let steps = 27
+let index = 1
+let first_gain = 0
+let last_drive = 100
+stop when time > 17n
 tran 2p 459n 0 4p
+while index <= steps
+  let window_end = index * step
+  let window_start = window_end - 5n
+  meas tran step_drive avg v(level) from=$&window_start to=$&window_end
+  meas tran step_rms rms v(load) from=$&window_start to=$&window_end
+  let step_gain = 20 * log10(step_rms) - step_drive
+  if index = 1
+    let first_gain = step_gain
+  end
+  if step_gain <= first_gain - 1
+    if last_drive > 99
+      let last_drive = step_drive + 3.5
+    end
+  end
+  if step_drive >= last_drive - 0.01
+    break
+  end
+  if index = steps
+    break
+  end
+  let index = index + 1
+  let window_end = index * step
+  delete all
+  stop when time > $&window_end
+  resume
+end
+unlet step steps index first_gain last_drive window_end window_start step_drive step_rms step_gain
 write pout.raw
 .endc
 .end
