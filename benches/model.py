@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 5.8e9
 GHZ = "5.8g"
 LOAD = 50.0
-STEP = 22e-9
+STEP = 17e-9
 SETTLED = 5e-9
 REFERENCE_DBM = -4.0
 BACKOFF_DB = 6.0
@@ -74,7 +74,7 @@ Renable enable en 1k
 Rload load 0 50
 xpackage source rfin rfout load supply vdd biasrail vbias chipgnd package
 
-* drive: available power in dBm, each step held 22 ns
+* drive: available power in dBm, each step held {STEP * 1e9:g} ns
 Vlevel level 0 pwl(
 {staircase(levels)})
 Bdrive drive 0 v=sqrt(0.4*pwr(10, v(level)/10))*sin(2*pi*f0*time)
@@ -182,7 +182,7 @@ def build_table(run, sweep):
         f"saupa at {FREQUENCY / 1e9:g} GHz, corner {environment.get('SIGNOFF_CORNER', '?')}, "
         f"stack supply {environment.get('SIGNOFF_VDD', '?')} V, {environment.get('SIGNOFF_TEMP', '?')} C",
         f"transient steps of the whole amplifier on the extracted pa_core ({sweep} sweep), "
-        "each held 22 ns and measured over its last 5 ns",
+        f"each held {STEP * 1e9:g} ns and measured over its last {SETTLED * 1e9:g} ns",
         f"zero drive repeats the {steps[0]['pin']:g} dBm step, where the stage is linear, with the quiescent current",
         "input_mw is the available power at the 50 ohm source, gain_db the transducer gain, phase_deg the load "
         "voltage against the source's open-circuit voltage, supply_ma the mean stack supply current",
