@@ -58,7 +58,8 @@ layout:
 		$(PYTHON) layout/merge_fingers.py build/layout/magic/pa_core.spice build/layout/pa_core.spice \
 			--probe xcell.x1.mid xcell.x10.mid xcell.x20.mid; fi
 
-# the model bench at each corner's own temperature and supply, the three side by side on two cores each
+# the model bench at each corner's own temperature and supply, the three side by side, each on one core and
+# on a second while one sits idle
 model: setup layout
 	rm -rf $(foreach corner,$(CORNERS),build/model/$(corner))
 	mkdir -p build/model
