@@ -149,7 +149,7 @@ The model is ``y = G(|x|) exp(j Phi(|x|)) x``, where x and y are the complex env
 input and the delivered output in sqrt(mW). G, Phi and the stack supply current are tabulated against
 the drive and interpolated by monotone cubics in ``|x|^2``, so neither gain nor phase steps between rows.
 An input past the last row is an error. Every table holds transient drive steps of the whole
-amplifier from -10 to 16 dBm, each held 22 ns and measured over its last 5 ns, and starts at zero drive
+amplifier from -10 to 16 dBm, each held 17 ns and measured over its last 5 ns, and starts at zero drive
 with the lowest step's gain and phase, where the stage is linear. The ``.ac`` gain at the operating
 point is printed beside it. It equals S21 and lies about 0.1 dB above the transient steps, whose 4 ps
 time step damps the signal slightly, so the table keeps to the transient (``doc/failures.rst``).

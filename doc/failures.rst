@@ -358,3 +358,21 @@ arrays overlapped the riser's (1,296 errors of V2.a and V3.a). At 1.05 um the ba
 metal spacing of M2.e to M4.e by 20 nm, and it is now 1.0 um. Last, a Metal2 run of the lead over its
 whole height added 85 fF between the mid node and VCG and cost 0.12 dB of S21 at tt. It now stops below
 the mid strap, which costs almost nothing in resistance.
+
+CI time with every node saved
+-----------------------------
+
+The pout bench wrote every node, 839 vectors and 1.5 GB a run, and its run took 1403 s at tt on a
+loaded machine, past its 20 min limit when eight runs shared the cores. ngspice 45 has no wildcard in
+``save``, and ``save`` lines in a sourced script are listed by ``status`` but ignored when the vectors are
+written. The deck now takes its save list from the post script by backquote substitution, 67 vectors
+with the terminals of all 74 devices (57 MB). A ``stop when`` breakpoint that has been met stops the
+run again at once on ``resume`` until ``delete all`` clears it, and ``write`` after control-language
+``let`` puts those scalars in the raw file, so the deck clears both. Steps of 17 ns in place of 22 ns,
+no steps at -2 and 2 dBm, and an end 3.5 dB of drive past the first step compressed by 1 dB bring a run
+to 589 s at tt and 438 s at fast, 85 C, 1.8 V, with no printed figure moved by more than 0.02 dB or
+1 mV. Steps of 14 ns in the model bench moved its figures by up to 0.011 dB, but the mean gate voltage
+sat 0.8 mV lower than with 22 ns steps and drifted three times as much within a step, so 17 ns is kept
+there too. The model bench ran its two ngspice runs side by side in one job slot. Run one after the
+other they took 1250 s a corner, which made the model the longest job, so the fine run starts beside
+the table run only when a core sits idle.

@@ -41,7 +41,7 @@ chosen grid impedance is what that branch must present at DRN.
 Each drive step is held 3 ns (the first 6 ns). That is shorter than the gate
 feed's time constant, which is acceptable here because the mean gate voltage
 moves by under 2 mV across the whole drive sweep of the pout bench, whose
-steps are held 22 ns. The fundamental is taken from the voltage across the
+steps are held 17 ns. The fundamental is taken from the voltage across the
 load resistor over the last 8 whole periods of each step, after resampling to
 64 points a period with a cubic spline (``saupa.measure``). Gain is the load
 power over the available source power. The small-signal gain is that of the -10 dBm step, and
