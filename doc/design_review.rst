@@ -78,7 +78,7 @@ run with ``signoff sim signoff/saupa.toml BENCH --corner CORNER``.
      - The gate-feed figures contradict each other.
      - moderate
      - RFEED is 1 kohm. With the 6.5 pF that in_match and the cell place on RFG the time constant
-       is 6.5 ns, and every drive step of ``pout`` is held 22 ns.
+       is 6.5 ns, and every drive step of ``pout`` is held 17 ns (22 ns when this was reviewed).
      - ``.ac`` of a copy of pa_core with a probe in the feed, run once by hand: the feed takes
        1.41 % of the RF input current at 5.8 GHz (1.35 % at slow, 1.48 % at fast). ``pout`` prints
        the mean VG of every step.
@@ -213,3 +213,98 @@ are from the extracted core with the bus inductance reattached, at tt unless a c
      - The cascode-gate source follows the reference, and the row lv_vds_sleep also covers the window
        from each EN rise until the current settles.
      - ``idle``: lv_vds_sleep at most 0.78 V at every corner
+
+A third round reviewed the drawn core, and a fourth the plan for robustness and the two-stage
+amplifier, whose findings are W1 to W5. Figures are from the extracted core with the bus inductance
+reattached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - G1
+     - With no coupling between the drain and ground buses, least K is 0.750 at fast near 9.1 GHz,
+       and with a 75 pH package ground as well 0.553.
+     - serious
+     - Open. The bus coupling (``kbus``) and the package ground (``lground``) are parameters of the
+       package that every bench includes, and the rows k_bare and delta_bare hold K and delta with no
+       coupling and a 75 pH ground. Three dampers were tried (doc/failures.rst); each that held K cost
+       0.1 to 0.2 dB of P1dB at fast, 85 C, 1.8 V.
+     - ``sparam``: least K 0.877 / 1.209 / 0.531 at tt / slow / fast with no coupling and 75 pH
+       (k_bare, listed in ``signoff/pending``); largest delta 0.887 (delta_bare, met)
+   * - G2
+     - Two of the three stacked parts of each unit's hv device reach their gate strap through the
+       poly of the parts below, about 0.5 ohm over the array that the extraction cannot see.
+     - serious
+     - A contacted strap in each gap between parts, joined in metal to the gate lead at both ends; the
+       gate leads, the bypass resistor heads and the gate feed's bias line were mended too
+       (doc/core.rst).
+     - ``signoff run signoff/pa_core.toml``: DRC and LVS clean. ``sparam``: S21 10.10 / 8.58 /
+       11.16 dB at tt / slow / fast, 0.07 to 0.10 dB under the unstrapped core for the added metal
+   * - G3
+     - The stack current follows the resistor corner, and the corners pair ss with wcs and ff with
+       bcs, where the effects cancel.
+     - serious
+     - Open. A window of stack current for each process, held on core_idle at the passive
+       crossings, and a bias whose current rises with the process's speed.
+     - ``make crossings``; the rows crossing_ss_bcs_p1db and crossing_ff_wcs_stress stay in
+       ``signoff/pending``
+   * - G4
+     - The bias generator is placed and routed from its netlist, with the mirror pairs neither
+       interdigitated nor flanked by dummies.
+     - moderate
+     - Open. A short script that places this circuit's devices by hand, the mirror groups
+       interdigitated in unit fingers with dummies and the NMOS reference pair common-centroid.
+     - DRC and LVS of the core; pq_mismatch
+   * - G5
+     - The pending row on the "schematic" label of spec/values.csv named no fault of the tool.
+     - moderate
+     - Removed. The label follows the schematic cells of a bench (in_match, out_match and pa_unit);
+       the README and datasheet name the netlist of each figure.
+     - ``signoff/pending``
+   * - G6
+     - pout saves every node, 1.4 to 1.5 GB a run, and CI takes 35 minutes on 8 cores.
+     - moderate
+     - pout saves the 67 vectors its post script reads, named by that script at run time, holds each
+       step 17 ns and ends 3.5 dB of drive past the first compressed step. The model bench's steps
+       are 17 ns, and its second run waits for an idle core.
+     - the wall time of ``.ci/run`` on a clean clone, in the README
+   * - G7
+     - p1db_fast_hot_low is met by 0.02 dB on estimates that G1 and G2 show to be optimistic.
+     - moderate
+     - The gate straps cost 0.01 dB there. No damper was kept, because each cost 0.1 to 0.2 dB there;
+       margin waits for the bias work of G3.
+     - ``pout`` at fast, 85 C, 1.8 V: 15.01 dBm (row p1db_fast_hot_low)
+   * - W1
+     - No single band of stack current holds both the stress at ff with wcs passives (about 48 mA
+       needed at 85 C, 2.0 V) and the P1dB at ss with bcs passives (14.45 dBm at 43 mA).
+     - serious
+     - Open. The binding rows held at the crossings, ff with wcs passives added at 85 C, and a window
+       for each process on core_idle.
+     - ``make crossings`` with the new crossing
+   * - W2
+     - The two-stage budget does not close: four scaled units give 10.3 dBm where the main stage at
+       40 % current needs about 12.5 dBm of input.
+     - serious
+     - Open. The driver sized by a load-pull of its own array, the two-stage P1dB row deciding.
+     - not built
+   * - W3
+     - The main stage in deep class AB raises the lv gate stress.
+     - serious
+     - Open. The MODE-low current set by pout runs in that mode at tt, fast -20 C and fast 85 C.
+     - not built
+   * - W4
+     - The outer K of a cascade cannot see an unstable inner stage.
+     - serious
+     - Open. Each stage's loop shown at the interstage node and by a kick-and-ring transient.
+     - not built
+   * - W5
+     - The K rows without the coupling have almost no P1dB to pay with.
+     - serious
+     - Each lever was judged in the same runs on sparam and on pout at slow and at fast, 85 C, 1.8 V.
+     - three recorded attempts (doc/failures.rst); k_bare stays listed

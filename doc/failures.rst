@@ -376,3 +376,37 @@ sat 0.8 mV lower than with 22 ns steps and drifted three times as much within a 
 there too. The model bench ran its two ngspice runs side by side in one job slot. Run one after the
 other they took 1250 s a corner, which made the model the longest job, so the fine run starts beside
 the table run only when a core sits idle.
+
+K without the bus coupling
+--------------------------
+
+With no coupling between the drain and ground buses and a 75 pH package ground, least K was 0.531 at
+fast near 9.1 GHz and 0.877 at tt (``sparam`` on the strapped core). The drain resonance near 9 GHz
+reaches the input through the ground that every return shares. Levers on the input side did little.
+in_match's shunt coil on a bond of its own gave 0.265 at fast, and out_match's shunt coil on its own
+bond took K under 0 near 4 GHz, so the shared ground is stabilising there. A series R-L-C damper at
+RFIN raised K at fast to 0.88 at best, for 1.3 dB of S21. A damper at DRN, tuned again to hold the
+load, reached 0.58 to 0.94 at fast, moved by the capacitor corner. Dampers at RFOUT, behind the DC block,
+reached K above 1.
+
+The first two attempts were made on the core before the gate straps, and were judged on sparam at the
+three corners and on pout at slow and at fast, 85 C, 1.8 V,
+where P1dB had 0.59 and 0.02 dB of margin.
+
+1. A damper of 4.5 nH, 15 ohm and 70 fF at RFOUT (9 GHz), with the load moved from 12.9 to 12.0 ohm to
+   win back its loss, gave least K of 1.219, 1.227 and 1.184 at tt, slow and fast, and S21 8.35 dB at
+   slow (0.29 dB less). P1dB was 15.39 dBm at slow and 15.13 dBm at fast, 85 C, 1.8 V, but the lower
+   load raised lv Vgd at P1dB + 3 dB to 1.664 V at tt and 1.606 V at fast, -20 C, over 1.6 V.
+2. The same damper with the load held gave least K of 1.218, 1.227 and 1.155 and S21 8.57 dB at slow,
+   but P1dB fell to 15.23 dBm at slow and 14.94 dBm at fast, 85 C, 1.8 V, under 15 dBm.
+3. On the strapped core, a damper of 4.5 nH, 15 ohm and 78 fF at RFOUT (8.5 GHz), with the trap's
+   damping resistor lowered from 10 to 3 ohm to win back the damper's loss, gave least K of 1.208, 1.216
+   and 1.202 at tt, slow and fast, with no dip below 20 GHz, and S21 of 10.17, 8.80 and 11.09 dB (0.22 dB
+   more at slow). The stronger 2f0 short took the second harmonic at the array's drains from -23.7 to
+   -27.3 dBc, and P1dB fell to 17.02 dBm at tt, 17.69 dBm at fast, -20 C, and 14.82 dBm at fast, 85 C,
+   1.8 V, under 15 dBm.
+
+The design keeps the out_match of before, and the row k_bare stays listed with the figures of the
+strapped core. Every damper that holds K costs 0.1 to 0.2 dB of P1dB at fast, 85 C,
+1.8 V, where the margin is 0.01 dB, so the lever has to give that P1dB back first (the stack current
+at fast and hot, which the bias work sets).
