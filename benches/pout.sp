@@ -43,7 +43,9 @@ set filetype=binary
 * the post script lists the vectors that it reads, the terminals of every device among them, because
 * node names are known only at run time, and if it fails only the drive level is saved and the post
 * script stops on the missing vectors
-save v(level) `python3 $ROOT/benches/pout_post.py --saves`
+* save lowercases its line, backquotes included, so the script's path goes through a case-kept variable
+setcs post_script = "$ROOT/benches/pout_post.py"
+save v(level) `python3 $post_script --saves`
 
 * early end
 * the run pauses at the end of each step and stops 3.5 dB of drive past the first step whose gain, from

@@ -46,8 +46,10 @@ VSS    ground     0 V                               chip ground, eight downbonds
 Operating conditions
 --------------------
 
-The three corners are the ones every figure below is judged at. The package is the one the benches
-state: 0.5 nH bonds at RFIN and RFOUT, 1 nH at VDD and VBIAS, 50 pH of ground and 60 fF pads.
+The three corners are the ones every figure below is judged at. The package is stated once, in
+``benches/package.spice``, which every bench includes: 0.5 nH bonds at RFIN and RFOUT, 1 nH at VDD and
+VBIAS, 50 pH of ground and 60 fF pads. The ground (``lground``) and the estimated coupling of the
+core's drain and ground buses (``kbus``, 0.516, written by the layout script) are parameters.
 
 =========  ====================  =====  ======  =====
 Corner     Process and passives  VDD    VBIAS   Temp
@@ -128,6 +130,18 @@ Output power, gain and efficiency
    :width: 80%
 
    S-parameters and Rollett K from 0.5 to 20 GHz (extracted pa_core, sparam bench, ``make curves``).
+
+Stability
+---------
+
+K and delta are held from 0.5 to 20 GHz twice: with the package as stated (rows k and delta), and with
+no coupling between the drain and ground buses and a 75 pH package ground (rows k_bare and delta_bare),
+so that the margin does not rest on the coupling estimate. The second K row is not met yet. The drain
+resonance near 9 GHz takes it to 0.531 at fast, and every damper tried so far costs P1dB at fast, 85 C,
+1.8 V, where the margin is 0.01 dB (``doc/failures.rst``). It is listed in ``signoff/pending``.
+
+``make touchstone`` writes the S-parameters of the whole amplifier at tt, slow and fast as Touchstone
+files under ``build/touchstone/``, with the package in their comment lines, for system simulation.
 
 Load-pull
 ---------

@@ -410,3 +410,12 @@ The design keeps the out_match of before, and the row k_bare stays listed with t
 strapped core. Every damper that holds K costs 0.1 to 0.2 dB of P1dB at fast, 85 C,
 1.8 V, where the margin is 0.01 dB, so the lever has to give that P1dB back first (the stack current
 at fast and hot, which the bias work sets).
+
+Save list lost in a clone with capitals in its path
+---------------------------------------------------
+
+The first clean clone of the pout bench with its run-time save list ran from a temporary folder with
+capitals in its name. ngspice lowercases the whole ``save`` line, the backquoted command included, so
+the post script's path was not found, only the drive level was saved, the early end never fired and
+every pout run went to 16 dBm and failed in its post script. The path now goes through a variable set
+with ``setcs``, which keeps its case.
