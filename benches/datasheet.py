@@ -78,7 +78,7 @@ def qualifier(where, count):
     for word in words:
         key, value = word.split("=")
         text.append({"temp": f"{value} C", "vdd": f"{value} V", "kbus": f"bus coupling {value}",
-                     "lground": f"{value}H ground"}.get(key, f"{key} {value}"))
+                     "lground": f"{value[:-1]} {value[-1]}H ground"}.get(key, f"{key} {value}"))
     return ", ".join(text)
 
 

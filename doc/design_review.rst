@@ -273,7 +273,7 @@ reattached.
      - pout saves the 67 vectors its post script reads, named by that script at run time, holds each
        step 17 ns and ends 3.5 dB of drive past the first compressed step. The model bench's steps
        are 17 ns, and its second run waits for an idle core.
-     - the wall time of ``.ci/run`` on a clean clone, in the README
+     - ``.ci/run`` on a clean clone: 25 min 38 s on 8 cores, with every row, corner, sample and fault
    * - G7
      - p1db_fast_hot_low is met by 0.02 dB on estimates that G1 and G2 show to be optimistic.
      - moderate

@@ -375,7 +375,8 @@ to 589 s at tt and 438 s at fast, 85 C, 1.8 V, with no printed figure moved by m
 sat 0.8 mV lower than with 22 ns steps and drifted three times as much within a step, so 17 ns is kept
 there too. The model bench ran its two ngspice runs side by side in one job slot. Run one after the
 other they took 1250 s a corner, which made the model the longest job, so the fine run starts beside
-the table run only when a core sits idle.
+the table run only when a core sits idle. With these changes ``.ci/run`` took 25 min 38 s on a clean
+clone, against 35 min before.
 
 K without the bus coupling
 --------------------------

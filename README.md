@@ -27,8 +27,8 @@ RFIN -bond- in_match ------------- RFG ---- G   D ---- DRN -+- out_match -bond- 
 
 ## Results
 
-Every figure below is from one `signoff run signoff/saupa.toml` (its `spec/values.csv`, in the clean
-clone that CI runs) on the drawn core: pa_core is simulated as its extraction, with each device's
+Every figure below is from one `signoff run signoff/saupa.toml` (its `spec/values.csv`, in a clean clone
+of the last circuit change, by `.ci/run`) on the drawn core: pa_core is simulated as its extraction, with each device's
 fingers merged, the bus inductance of `cells/pa_core_wires.spice` reattached, and in_match and out_match
 on the schematic. Every bench includes the package of `benches/package.spice`: 0.5 nH bonds and 60 fF pads
 at RFIN and RFOUT, 1 nH at VDD and VBIAS, and 50 pH of ground. The ground (`lground`) and the estimated
@@ -40,58 +40,64 @@ by design; the run folders hold the extracted pa_core.
 
 | Figure | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| P1dB at 5.8 GHz | at least 15 dBm | 17.30 | 15.59 | 17.86 | pout |
-| S21 at 5.8 GHz | at least 7 dB | 10.18 | 8.64 | 11.27 | sparam |
-| drain efficiency at P1dB | at least 18 % | 27.24 | 22.60 | 28.66 | pout |
-| worst S11, 5.15 to 5.85 GHz | at most -8 dB | -13.70 | -12.89 | -14.84 | sparam |
-| least K, 0.5 to 20 GHz | above 1 | 1.544 | 1.552 | 1.289 | sparam |
+| P1dB at 5.8 GHz | at least 15 dBm | 17.27 | 15.57 | 17.83 | pout |
+| S21 at 5.8 GHz | at least 7 dB | 10.10 | 8.58 | 11.16 | sparam |
+| drain efficiency at P1dB | at least 18 % | 27.05 | 22.47 | 28.42 | pout |
+| worst S11, 5.15 to 5.85 GHz | at most -8 dB | -14.01 | -13.16 | -15.19 | sparam |
+| least K, 0.5 to 20 GHz | above 1 | 1.516 | 1.524 | 1.263 | sparam |
 | largest delta, 0.5 to 20 GHz | below 1 | 0.887 | 0.886 | 0.889 | sparam |
-| lv Vgs at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.505 | 1.519 | pout |
-| lv Vgd at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.505 | 1.519 | pout |
+| lv Vgs at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.503 | 1.512 | pout |
+| lv Vgd at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.503 | 1.512 | pout |
 | lv Vds at P1dB + 3 dB, 85 C | at most 1.5 V |  | 1.085 | 1.325 | pout |
-| hv Vgs at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.571 | 1.545 | pout |
-| hv Vgd at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.803 | 1.907 | pout |
-| hv Vds at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.843 | 2.076 | pout |
+| hv Vgs at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.569 | 1.543 | pout |
+| hv Vgd at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.805 | 1.909 | pout |
+| hv Vds at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.832 | 2.083 | pout |
 | quiescent power | at most 80 mW | 71.74 |  |  | idle |
 | quiescent power, worst of 30 mismatch samples | at most 80 mW | 76.02 |  |  | idle |
 | start-up, worst of -20 and 85 C | at most 2 us | 0.416 | 0.606 | 0.280 | idle |
-| transducer gain in transient, -10 dBm | at least 7 dB | 10.06 | 8.53 | 11.11 | function |
-| P1dB at tt, extracted (stretch, unmet) | at least 18 dBm | 17.30 |  |  | pout |
-| model P1dB less transistor P1dB, magnitude | at most 0.5 dB | 0.002 | 0.000 | 0.003 | model |
-| two-tone IM3 at 6 dB output back-off, on the model (stretch) | at most -30 dBc | -31.12 | -30.42 | -31.31 | model |
+| transducer gain in transient, -10 dBm | at least 7 dB | 9.98 | 8.47 | 11.01 | function |
+| P1dB at tt, extracted (stretch, unmet) | at least 18 dBm | 17.27 |  |  | pout |
+| model P1dB less transistor P1dB, magnitude | at most 0.5 dB | 0.009 | 0.012 | 0.011 | model |
+| two-tone IM3 at 6 dB output back-off, on the model (stretch) | at most -30 dBc | -31.02 | -30.37 | -31.19 | model |
 
 The rows of the project's own, from the same run:
 
 | Figure | Limit | Value | Bench |
 |---|---|---|---|
-| lv Vgd at P1dB + 3 dB, tt and fast at -20 C | at most 1.6 V | 1.588 (tt), 1.546 (fast) | pout |
-| P1dB at fast, 85 C, 1.8 V | at least 15 dBm | 15.02 | pout |
-| drain efficiency at P1dB at fast, 85 C, 1.8 V | at least 18 % | 19.97 | pout |
-| S21 at slow, -20 C | at least 7 dB | 8.62 | sparam |
+| least K, 0.5 to 20 GHz, no bus coupling and 75 pH of ground (unmet) | above 1 | 0.877 (tt), 1.209 (slow), 0.531 (fast) | sparam |
+| largest delta, 0.5 to 20 GHz, no bus coupling and 75 pH of ground | below 1 | 0.885 (tt), 0.883 (slow), 0.887 (fast) | sparam |
+| lv Vgd at P1dB + 3 dB, tt and fast at -20 C | at most 1.6 V | 1.581 (tt), 1.539 (fast) | pout |
+| P1dB at fast, 85 C, 1.8 V | at least 15 dBm | 15.01 | pout |
+| drain efficiency at P1dB at fast, 85 C, 1.8 V | at least 18 % | 19.84 | pout |
+| S21 at slow, -20 C | at least 7 dB | 8.56 | sparam |
 | peak lv Vds asleep and while waking | at most 1.5 V | 0.779 (tt), 0.741 (slow), 0.766 (fast) | idle |
 | knee current at slow, 0.6 V across the stack (schematic cell) | at least 250 mA | 289.0 | dciv |
 | gain rise from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 2.05 | loadpull |
 | P1dB fall from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 1.71 | loadpull |
-| small-signal gain of the model, at -4 dBm | at least 7 dB | 10.12 (tt), 8.56 (slow), 11.15 (fast) | model_gain |
+| small-signal gain of the model, at -4 dBm | at least 7 dB | 10.04 (tt), 8.49 (slow), 11.05 (fast) | model_gain |
 | stack current of the drawn core alone (`signoff/pa_core.toml`) | 25 to 60 mA | 36.77 (tt), 34.90 (slow), 38.23 (fast) | core_idle |
 
 The stress rows are judged at slow and at fast, both at 85 C, with the drive at the first step at least
 3 dB past the input P1dB; every device of the circuit is included. The crossings of the specification's
-ranges are in `doc/corners.rst`: two of them miss (P1dB at ss with bcs passives, and lv stress at ff with
-wcs passives at -20 C) and are listed in `signoff/pending`.
+ranges are in `doc/corners.rst` (run before the gate straps): two of them miss (P1dB at ss with bcs
+passives, and lv stress at ff with wcs passives at -20 C) and are listed in `signoff/pending`. The K row
+with no bus coupling is not met: the drain resonance near 9 GHz takes it under 1 at tt and fast, and
+every damper tried costs P1dB at fast, 85 C, 1.8 V, where the margin is 0.01 dB (`doc/failures.rst`).
 
 The datasheet, `doc/datasheet.rst`, gives every row with the run that made it, the curves, the
 behavioural model's records, device stress, the quiescent point, area and the changes from the
 class-AB original.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints. On 8 cores `.ci/run` took 35 minutes on a clean clone, over the 30-minute aim (listed in `signoff/pending`), and
-`make typical` 13 minutes, most of it one pout run on the extracted core.
+`signoff/pending`, which CI prints. On 8 cores `.ci/run` took 25 min 38 s on a clean clone (159 minutes
+of processor time), and `make typical` 12 minutes, most of it one pout run on the extracted core.
 
 ## Layout
 
 The drawn core (``doc/core.rst``) holds the power cell, the bias generator, the gate feed and the
-cascode-gate bypass in 561.3 um by 190.4 um (106,895 um2, from the layout script). It passes the kit's
+cascode-gate bypass in 561.3 um by 190.4 um (106,895 um2, from the layout script). Each of the three
+stacked parts of every hv device has its own contacted gate strap, so no gate current crosses the poly
+of another part; the resistance that the capacitance-only extraction does not see is estimated there. It passes the kit's
 DRC, matches its schematic in LVS and is extracted by `signoff run signoff/pa_core.toml`. The matching
 networks stay schematic. Their capacitors hold about 0.07 mm2 of MIM and their four coils would take
 roughly 0.03 mm2 each, so about 0.25 mm2 is estimated for them with spacing; no layout backs that
