@@ -6,7 +6,8 @@ from saupa.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
-NOMINAL = re.compile(r"^[a-z0-9]+(_temp_-?[\d.]+)?(_vdd_[\d.]+)?$")
+# case folders of rows that set a package parameter, which a corner name such as ss_bcs cannot hold
+PACKAGE_VARIANT = re.compile(r"_(kbus|lground)_")
 
 
 def shown(path):
@@ -24,7 +25,7 @@ def case_folder(out, bench):
     folder = Path(out) / "spec" / bench
     if not folder.is_dir():
         raise MeasurementError(f"{shown(folder)}: no such folder, so {bench} was not run there")
-    cases = sorted(path for path in folder.iterdir() if path.is_dir() and NOMINAL.match(path.name))
+    cases = sorted(path for path in folder.iterdir() if path.is_dir() and not PACKAGE_VARIANT.search(path.name))
     if len(cases) != 1:
         names = ", ".join(path.name for path in cases) or "none"
         raise MeasurementError(f"{shown(folder)}: one case folder expected, found {names}")

@@ -15,6 +15,11 @@ def test_package_variants_are_passed_over(tmp_path):
     assert case_folder(out, "sparam").name == "tt_temp_27.0_vdd_1.9"
 
 
+def test_crossing_corner_is_kept(tmp_path):
+    out = cases(tmp_path, "ss_bcs_temp_85", "ss_bcs_kbus_0_lground_75p_temp_85")
+    assert case_folder(out, "sparam").name == "ss_bcs_temp_85"
+
+
 def test_cold_corner_is_kept(tmp_path):
     out = cases(tmp_path, "fast_temp_-20.0_vdd_2.0", "fast_kbus_0_lground_75p_temp_-20.0_vdd_2.0")
     assert case_folder(out, "sparam").name == "fast_temp_-20.0_vdd_2.0"
