@@ -5,29 +5,39 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from saupa.measure import MeasurementError
+from saupa.runs import case_folder, log_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 DOC = ROOT / "doc" / "corners.rst"
 BENCHES = ["sparam", "function", "idle", "pout"]
 
 CASES = {
+    "tt_cold": ("tt, -20 C", "tt", ["temp=-20"]),
     "slow_cold": ("slow, -20 C", "slow", ["temp=-20"]),
     "fast_hot_low": ("fast, 85 C, 1.8 V", "fast", ["temp=85", "vdd=1.8"]),
     "ss_bcs": ("ss, bcs passives, 1.8 V, 85 C", "ss_bcs", ["temp=85"]),
     "ff_wcs": ("ff, wcs passives, 2.0 V, -20 C", "ff_wcs", ["temp=-20"]),
+    "ff_wcs_hot": ("ff, wcs passives, 2.0 V, 85 C", "ff_wcs", ["temp=85"]),
 }
 
 ROWS = [
+    ("istack", "stack current at rest", "mA"),
     ("gain", "S21 at 5.8 GHz", "dB"),
     ("s11", "worst S11, 5.15 to 5.85 GHz", "dB"),
     ("k", "least K", ""),
     ("delta", "largest delta", ""),
+    ("k_bare", "least K, no bus coupling, 75 pH ground", ""),
+    ("delta_bare", "largest delta, no bus coupling, 75 pH ground", ""),
     ("function", "transient gain, -10 dBm", "dB"),
     ("p1db", "P1dB", "dBm"),
     ("de_p1db", "drain efficiency at P1dB", "%"),
     ("lv_vgs", "lv Vgs, P1dB + 3 dB", "V"),
     ("lv_vgd", "lv Vgd, P1dB + 3 dB", "V"),
     ("lv_vds", "lv Vds, P1dB + 3 dB", "V"),
+    ("hv_vgs", "hv Vgs, P1dB + 3 dB", "V"),
+    ("hv_vgd", "hv Vgd, P1dB + 3 dB", "V"),
     ("hv_vds", "hv Vds, P1dB + 3 dB", "V"),
     ("pq", "quiescent power", "mW"),
     ("startup", "start-up", "us"),
@@ -55,6 +65,10 @@ def run(case):
         sys.exit(f"crossings: {case} wrote no values, see {log}")
     with open(values) as stream:
         table = {row["row"]: row for row in csv.DictReader(stream)}
+    try:
+        table["istack"] = {"value": log_figures(case_folder(values.parent.parent, "idle") / "run.log")["istack_ma"]}
+    except (MeasurementError, KeyError) as error:
+        sys.exit(f"crossings: {case} gave no stack current ({error}), see {log}")
     missing = [name for name, _, _ in ROWS if name not in table]
     if missing:
         sys.exit(f"crossings: {case} gave no figure for {', '.join(missing)}, see {log}")
