@@ -38,15 +38,24 @@ XMpgateoff pgate en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 XMfollowoff follow en_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMpvtoff pvt en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 
+* supply sense
+* the divider ratio ignores the resistor corner; the thick-oxide device at 1.05 V of gate sits near its
+* zero-temperature point, so its current rises with VDD and with the process speed alone
+XRtop VDD tap VSS rppd w=0.5u l=171u
+XRbottom tap VSS VSS rppd w=0.5u l=213.5u
+XCtap tap VSS cap_cmim w=36u l=36u
+XMsupply sensed tap VSS VSS sg13_hv_nmos w=16u l=2u ng=4
+XMsupplyon psupply en_buf sensed VSS sg13_lv_nmos w=4u l=0.13u
+XMsupplydiode psupply psupply VBIAS VBIAS sg13_lv_pmos w=32u l=1u ng=4
+XMpsupplyoff psupply en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
+
 * gate bias replica
-* 60 % of the replica current at tt comes from the constant-gm reference, which rises with temperature,
-* and the rest from the threshold reference, which falls; the stack then carries 27 mA at slow, -20 C
-* and 51 mA at fast, 85 C, because with less current hot the gain expands, the input P1dB rises and
-* the lv gate-drain voltage at P1dB + 3 dB exceeds 1.6 V at fast
-XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=200u l=1u ng=50
-XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=136u l=1u ng=17
-* 12 unit fingers against 480 in the power cell, whose mid node sits about 0.2 V above VG and so draws
-* about 8 % more than the ratio gives
+* a third of the replica current at tt comes from the supply sense, which holds no resistor, and the
+* rest from the two references; the stack then carries 46 mA at fast, 85 C and 1.8 V and 47 mA at ff
+* with wcs passives and 2.0 V, against 37 mA at ss with bcs passives
+XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=64u l=1u ng=16
+XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=156u l=1u ng=20
+XMsupplymirror VG psupply VBIAS VBIAS sg13_lv_pmos w=144u l=1u ng=18
 XMreplica VG VG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=12
 XCvg VG VSS cap_cmim w=50u l=50u
 XMvgoff VG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u
