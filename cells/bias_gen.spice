@@ -39,27 +39,23 @@ XMfollowoff follow en_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMpvtoff pvt en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 
 * supply sense
-* the divider ratio ignores the resistor corner, so the two devices on its taps set a current that rises
-* with VDD and the process speed but not with the sheet resistance; the thick-oxide device at 1.0 V of
-* gate sits near its zero-temperature point, and the thin-oxide one, whose current falls with
-* temperature, holds the slow corner up when cold
-XRtop VDD tap VSS rppd w=0.5u l=182.5u
-XRmiddle tap taplow VSS rppd w=0.5u l=30u
-XRbottom taplow VSS VSS rppd w=0.5u l=172u
+* the divider ratio ignores the resistor corner; the thick-oxide device at 1.05 V of gate sits near its
+* zero-temperature point, so its current rises with VDD and with the process speed alone
+XRtop VDD tap VSS rppd w=0.5u l=171u
+XRbottom tap VSS VSS rppd w=0.5u l=213.5u
 XCtap tap VSS cap_cmim w=36u l=36u
 XMsupply sensed tap VSS VSS sg13_hv_nmos w=16u l=2u ng=4
-XMsupplylv sensed taplow VSS VSS sg13_lv_nmos w=3.1u l=8u
 XMsupplyon psupply en_buf sensed VSS sg13_lv_nmos w=4u l=0.13u
 XMsupplydiode psupply psupply VBIAS VBIAS sg13_lv_pmos w=32u l=1u ng=4
 XMpsupplyoff psupply en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 
 * gate bias replica
-* the supply sense gives 40 % of the replica current at tt and the two references the rest; the stack
-* then carries 36 mA at ss with bcs passives, where compression at 1.8 V sets the ceiling, 45 mA at ff
-* with bcs passives and 46 mA at ff with wcs passives and 2.0 V, where the lv gate swing sets the floor
-XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=57.6u l=1u ng=18
-XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=144u l=1u ng=20
-XMsupplymirror VG psupply VBIAS VBIAS sg13_lv_pmos w=144u l=1u ng=16
+* a third of the replica current at tt comes from the supply sense, which holds no resistor, and the
+* rest from the two references; the stack then carries 46 mA at fast, 85 C and 1.8 V and 47 mA at ff
+* with wcs passives and 2.0 V, against 37 mA at ss with bcs passives
+XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=64u l=1u ng=16
+XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=156u l=1u ng=20
+XMsupplymirror VG psupply VBIAS VBIAS sg13_lv_pmos w=144u l=1u ng=18
 XMreplica VG VG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=12
 XCvg VG VSS cap_cmim w=50u l=50u
 XMvgoff VG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u
