@@ -42,7 +42,9 @@ XMpvtoff pvt en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 * the divider ratio ignores the resistor corner; the thick-oxide device at 1.05 V of gate sits near its
 * zero-temperature point, so its current rises with VDD and with the process speed alone
 XRtop VDD tap VSS rppd w=0.5u l=171u
-XRbottom tap VSS VSS rppd w=0.5u l=213.5u
+XRbottom tap divider_foot VSS rppd w=0.5u l=213.5u
+* 1 kohm on at 1.08 V of gate, 1 % of the bottom arm, so the divider draws nothing with EN low
+XMdivideron divider_foot en_buf VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2
 XCtap tap VSS cap_cmim w=36u l=36u
 XMsupply sensed tap VSS VSS sg13_hv_nmos w=16u l=2u ng=4
 XMsupplyon psupply en_buf sensed VSS sg13_lv_nmos w=4u l=0.13u
@@ -50,12 +52,14 @@ XMsupplydiode psupply psupply VBIAS VBIAS sg13_lv_pmos w=32u l=1u ng=4
 XMpsupplyoff psupply en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 
 * gate bias replica
-* a third of the replica current at tt comes from the supply sense, which holds no resistor, and the
-* rest from the two references; the stack then carries 46 mA at fast, 85 C and 1.8 V and 47 mA at ff
-* with wcs passives and 2.0 V, against 37 mA at ss with bcs passives
-XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=64u l=1u ng=16
-XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=156u l=1u ng=20
-XMsupplymirror VG psupply VBIAS VBIAS sg13_lv_pmos w=144u l=1u ng=18
+* at tt a quarter of the replica current comes from the supply sense, a fifth from the constant-gm
+* reference and the rest from the threshold reference; the supply sense lifts the stack from 45 mA at
+* fast, 85 C and 1.8 V, where the compression sets the ceiling, to 51 mA at 2.0 V, where the lv gate
+* sets the floor, and the threshold share keeps 28 mA at slow, -20 C; a larger supply share would
+* starve slow, 85 C and a larger resistor share would spread the passive corners further
+XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=72u l=1u ng=18
+XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=187.2u l=1u ng=24
+XMsupplymirror VG psupply VBIAS VBIAS sg13_lv_pmos w=96u l=1u ng=12
 XMreplica VG VG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=12
 XCvg VG VSS cap_cmim w=50u l=50u
 XMvgoff VG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u

@@ -407,10 +407,49 @@ where P1dB had 0.59 and 0.02 dB of margin.
    -27.3 dBc, and P1dB fell to 17.02 dBm at tt, 17.69 dBm at fast, -20 C, and 14.82 dBm at fast, 85 C,
    1.8 V, under 15 dBm.
 
-The design keeps the out_match of before, and the row k_bare stays listed with the figures of the
-strapped core. Every damper that holds K costs 0.1 to 0.2 dB of P1dB at fast, 85 C,
-1.8 V, where the margin is 0.01 dB, so the lever has to give that P1dB back first (the stack current
-at fast and hot, which the bias work sets).
+None of these three was kept, because every damper that held K cost 0.1 to 0.2 dB of P1dB at fast,
+85 C, 1.8 V, where the margin was 0.01 dB.
+
+The loop of the 9.1 GHz mode was then placed by one-change runs of ``sparam`` at fast with no bus
+coupling. The output returns (out_match's shunt coil, trap, bypass and snubber) and in_match's shunt coil
+all reach the board through the package ground of eight downbonds, while the input port returns through
+the RF bond. The voltage across that ground therefore appears between the lv array's source and the pad,
+and reaches the gates through in_match's series capacitor and RFG, with the cascode-gate bypass inside
+the loop. Least K follows the ground inductance, and falls when a return leaves it or the cascode gate
+is held stiffer:
+
+==================================================  =======  ======
+Change at fast, no coupling                         Least K  At GHz
+==================================================  =======  ======
+package ground 75 pH                                0.531    9.13
+package ground 50 pH                                0.726    9.1
+package ground 25 pH                                1.115    8.75
+package ground 10 pH                                1.476    7.7
+in_match's shunt to the true ground, 75 pH          0.253    8.95
+VCG held by an ideal 1 nF, 75 pH                    0.188    9.1
+==================================================  =======  ======
+
+Dampers judged on ``sparam`` with no coupling and 75 pH, with the series arm and shunt coil of in_match
+unchanged unless stated (S21 at fast 11.21 dB and at slow 8.58 dB before):
+
+4. A parallel R-L-C between in_match's series capacitor and RFG. At 0.2 nH and 9.1 GHz across 5 ohm, K
+   at fast was 1.142 for 9.56 dB of S21. At 0.05 to 0.1 nH across 5 to 40 ohm, K was 0.93 to 1.23 for
+   9.99 to 10.90 dB. Tuned to 8.5 GHz, 0.035 nH across 12 ohm held K at 1.187 at every corner but cost
+   0.37 dB of S21 at slow, and retuning the match won back at most 0.03 dB. Other tunings split the mode
+   toward 8.1 or 9.9 GHz.
+5. A series R-L-C to VSS at RFG or at RFIN, tuned to 9.1 GHz. It reached K of 1.18 at best, for 2.0 to
+   2.5 dB of S21.
+6. The parallel R-L-C between the pad and the match, tuned to 8.5 GHz: 0.1 nH and 3.5 pF across 40 ohm,
+   with in_match's shunt coil raised from 0.8 to 0.9 nH to hold S11 through the tank's reactance. At
+   5.8 GHz it leaves about 1.1 ohm in series at a node near 50 ohm, and at 8.5 GHz 40 ohm. Larger
+   resistors damp less (80 ohm gave 1.18, 120 ohm with 0.07 nH gave 0.94), and a 0.7 nH shunt coil
+   opened a dip near 4.5 GHz. This one is kept.
+
+With the sixth, least K with no coupling and 75 pH is 1.194 / 1.202 / 1.189 at tt / slow / fast, 1.190
+at fast, 85 C, 1.8 V and 1.18 to 1.21 at the passive crossings, its least now at 20 GHz. S21 falls
+0.19 dB at slow (8.39 dB) and 0.20 dB at slow, -20 C, S11 improves to -17 dB or better, and P1dB did not
+fall (15.61 dBm at slow and 15.07 dBm at fast, 85 C, 1.8 V). With the damper, a package ground of up to
+about 100 pH holds K above 1 at fast (1.13 at 100 pH, 1.01 at 125 pH).
 
 Save list lost in a clone with capitals in its path
 ---------------------------------------------------
