@@ -43,7 +43,7 @@ loadpull: setup layout
 
 # the crossings of the specification's ranges, outside ci; writes the table of doc/corners.rst
 crossings: setup layout
-	$(PYTHON) benches/crossings.py --jobs 6
+	$(PYTHON) benches/crossings.py --jobs 7
 
 # the drawn core, its wire loads and picture, and the netlist that benches simulate; a layout that does
 # not match its schematic leaves no netlist, so signoff run reports the mismatch rather than the build; the

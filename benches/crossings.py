@@ -20,6 +20,7 @@ CASES = {
     "ss_bcs": ("ss, bcs passives, 1.8 V, 85 C", "ss_bcs", ["temp=85"]),
     "ff_wcs": ("ff, wcs passives, 2.0 V, -20 C", "ff_wcs", ["temp=-20"]),
     "ff_wcs_hot": ("ff, wcs passives, 2.0 V, 85 C", "ff_wcs", ["temp=85"]),
+    "ff_wcs_hot_low": ("ff, wcs passives, 1.8 V, 85 C", "ff_wcs", ["temp=85", "vdd=1.8"]),
 }
 
 ROWS = [
@@ -54,13 +55,14 @@ def command(case):
     return words
 
 
-def run(case):
-    words = command(case)
+def run(case, kept=False):
     log = ROOT / "build" / "crossings" / f"{case}.log"
-    log.parent.mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as stream:
-        subprocess.run(words, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     values = ROOT / "build" / "crossings" / case / "spec" / "values.csv"
+    if not (kept and values.is_file()):
+        log.parent.mkdir(parents=True, exist_ok=True)
+        values.unlink(missing_ok=True)
+        with open(log, "w") as stream:
+            subprocess.run(command(case), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     if not values.is_file():
         sys.exit(f"crossings: {case} wrote no values, see {log}")
     with open(values) as stream:
@@ -102,12 +104,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cases", nargs="*", default=list(CASES), help=", ".join(CASES))
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--kept", action="store_true",
+                        help="read the cases whose run folder holds values instead of running them again")
     args = parser.parse_args()
     unknown = [case for case in args.cases if case not in CASES]
     if unknown:
         parser.error(f"no crossing named {', '.join(unknown)}")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(zip(args.cases, pool.map(run, args.cases)))
+        results = dict(zip(args.cases, pool.map(lambda case: run(case, args.kept), args.cases)))
     write(results)
 
 

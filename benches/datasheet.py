@@ -15,7 +15,7 @@ CONFIGS = [ROOT / "signoff" / "saupa.limits.toml", ROOT / "signoff" / "saupa.tom
 
 # every device kind at p1db + 3 dB, hot (the locked rows) and at 27 c and -20 c
 STRESS_RUNS = [("slow, 85 C", "slow_temp_85"), ("fast, 85 C", "fast_temp_85"), ("tt, 27 C", "tt"),
-               ("fast, -20 C", "fast")]
+               ("tt, -20 C", "tt_temp_-20"), ("slow, -20 C", "slow_temp_-20"), ("fast, -20 C", "fast")]
 STRESS = [("lv", "vgs", 1.6), ("lv", "vgd", 1.6), ("lv", "vds", 1.5), ("hv", "vgs", 3.0), ("hv", "vgd", 3.0),
           ("hv", "vds", 3.0)]
 

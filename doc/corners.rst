@@ -2,8 +2,8 @@ Corners and crossings
 =====================
 
 Every row of the specification is judged at three corners of process, passives, supply and
-temperature. The stress rows move slow and fast to 85 C, and the start-up row runs both ends of the
-temperature range.
+temperature. The locked stress rows move slow and fast to 85 C, the project's rows lv_vgs_cold and
+lv_vgd_cold move every corner to -20 C, and the start-up row runs both ends of the temperature range.
 
 ======  ========  ========  =====  ======  =========
 Corner  Process   Passives  VDD    VBIAS   Temp
@@ -18,56 +18,106 @@ The bias mirror gets 30 fixed-seed mismatch samples of quiescent power at tt (ro
 Crossings
 ---------
 
-The specification's ranges also allow four crossings of these corners, which CI does not run:
-slow at -20 C, fast at 85 C with a 1.8 V stack supply, and each process corner with the opposite
-passives. ``make crossings`` runs the sparam, function, idle and pout benches at each of them through
-``benches/crossings.toml``, which adds the two passive crossings to the corners of
-``signoff/saupa.toml``, and writes the table below. Every figure is from the extracted core with the
-bus inductance reattached and the matching networks on the schematic.
+The specification's ranges also allow crossings of these corners, which CI does not run: tt and slow
+at -20 C, fast at 85 C with a 1.8 V stack supply, ss with bcs passives at 85 C, and ff with wcs passives
+at -20 C and at 85 C with either supply. ``make crossings`` runs the sparam, function, idle and pout
+benches at each of them through ``benches/crossings.toml``, which adds the two passive corners to those
+of ``signoff/saupa.toml``, and writes the table below with the stack current at rest from the idle
+run. Every figure is from the extracted core with the bus inductance reattached and the matching
+networks on the schematic. The quiescent power is held at tt alone.
 
 .. crossings begin
 
 .. table:: Crossings, written by ``benches/crossings.py`` (``make crossings``)
 
-   =================================  ===========  =================  =============================  ==============================
-   Figure                             slow, -20 C  fast, 85 C, 1.8 V  ss, bcs passives, 1.8 V, 85 C  ff, wcs passives, 2.0 V, -20 C
-   =================================  ===========  =================  =============================  ==============================
-   S21 at 5.8 GHz (dB)                8.617        11.13              10.22                          9.332
-   worst S11, 5.15 to 5.85 GHz (dB)   -13.39       -14.45             -13.19                         -14.4
-   least K                            1.559        1.379              1.502                          1.579
-   largest delta                      0.8863       0.8886             0.8885                         0.8863
-   transient gain, -10 dBm (dB)       8.531        10.96              10.04                          9.252
-   P1dB (dBm)                         16.54        15.02              14.45                          18.32
-   drain efficiency at P1dB (%)       27.31        19.97              19.16                          30.85
-   lv Vgs, P1dB + 3 dB (V)            1.592        1.358              1.275                          1.762
-   lv Vgd, P1dB + 3 dB (V)            1.592        1.347              1.275                          1.762
-   lv Vds, P1dB + 3 dB (V)            1.086        1.324              1.084                          1.327
-   hv Vds, P1dB + 3 dB (V)            2.058        1.83               1.825                          2.404
-   quiescent power (mW)               49.09        91.93              79.49                          61.19
-   start-up (us)                      0.606        0.212              0.31                           0.362
-   lv Vds asleep and waking (V)       0.632        0.85               0.7078                         0.7312
-   =================================  ===========  =================  =============================  ==============================
+   ==================================================  =========  ===========  =================  =============================  ==============================  =============================  =============================
+   Figure                                              tt, -20 C  slow, -20 C  fast, 85 C, 1.8 V  ss, bcs passives, 1.8 V, 85 C  ff, wcs passives, 2.0 V, -20 C  ff, wcs passives, 2.0 V, 85 C  ff, wcs passives, 1.8 V, 85 C
+   ==================================================  =========  ===========  =================  =============================  ==============================  =============================  =============================
+   stack current at rest (mA)                          36.04      27.96        45.03              38.44                          38.95                           42.54                          37.36
+   S21 at 5.8 GHz (dB)                                 10.37      8.678        10.26              9.285                          10.64                           9.747                          8.844
+   worst S11, 5.15 to 5.85 GHz (dB)                    -19.98     -18.26       -19.99             -17.57                         -18.63                          -19.08                         -18.62
+   least K                                             1.508      1.511        1.479              1.455                          1.552                           1.526                          1.519
+   largest delta                                       0.875      0.8738       0.8762             0.8761                         0.8736                          0.8734                         0.8735
+   least K, no bus coupling, 75 pH ground              1.196      1.201        1.187              1.179                          1.212                           1.207                          1.207
+   largest delta, no bus coupling, 75 pH ground        0.8725     0.8708       0.877              0.8787                         0.8704                          0.8701                         0.8703
+   transient gain, -10 dBm (dB)                        10.25      8.582        10.1               9.119                          10.52                           9.63                           8.742
+   P1dB (dBm)                                          17.44      16.39        15.46              14.93                          17.53                           17.05                          16.25
+   drain efficiency at P1dB (%)                        28.69      26.88        21.2               20.46                          28.16                           24.57                          24.12
+   lv Vgs, P1dB + 3 dB (V)                             1.467      1.579        1.404              1.386                          1.454                           1.654                          1.609
+   lv Vgd, P1dB + 3 dB (V)                             1.467      1.579        1.404              1.386                          1.454                           1.655                          1.609
+   lv Vds, P1dB + 3 dB (V)                             1.206      1.085        1.324              1.084                          1.326                           1.324                          1.324
+   hv Vgs, P1dB + 3 dB (V)                             1.483      1.47         1.482              1.549                          1.734                           1.508                          1.475
+   hv Vgd, P1dB + 3 dB (V)                             1.725      1.663        1.816              1.809                          1.734                           1.812                          1.761
+   hv Vds, P1dB + 3 dB (V)                             2.123      2.042        1.874              1.894                          2.335                           2.095                          1.827
+   quiescent power (mW)                                70.45      51.74        83.38              70.98                          80.16                           87.59                          69.3
+   start-up (us)                                       0.434      0.642        0.246              0.296                          0.436                           0.394                          0.376
+   lv Vds asleep and waking (V)                        0.718      0.6277       0.8692             0.7244                         0.7172                          0.8569                         0.8433
+   ==================================================  =========  ===========  =================  =============================  ==============================  =============================  =============================
 
 Each column is one command:
 
+- tt, -20 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner tt --samples 0 --out build/crossings/tt_cold -j 1 --at temp=-20``
 - slow, -20 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner slow --samples 0 --out build/crossings/slow_cold -j 1 --at temp=-20``
 - fast, 85 C, 1.8 V: ``signoff sim benches/crossings.toml sparam function idle pout --corner fast --samples 0 --out build/crossings/fast_hot_low -j 1 --at temp=85 --at vdd=1.8``
 - ss, bcs passives, 1.8 V, 85 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner ss_bcs --samples 0 --out build/crossings/ss_bcs -j 1 --at temp=85``
 - ff, wcs passives, 2.0 V, -20 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner ff_wcs --samples 0 --out build/crossings/ff_wcs -j 1 --at temp=-20``
+- ff, wcs passives, 2.0 V, 85 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner ff_wcs --samples 0 --out build/crossings/ff_wcs_hot -j 1 --at temp=85``
+- ff, wcs passives, 1.8 V, 85 C: ``signoff sim benches/crossings.toml sparam function idle pout --corner ff_wcs --samples 0 --out build/crossings/ff_wcs_hot_low -j 1 --at temp=85 --at vdd=1.8``
 
 .. crossings end
 
 Two crossings are held by rows of the project's own in ``signoff/saupa.toml``, because the first
 circuit came close to the limits there: fast at 85 C and 1.8 V (p1db_fast_hot_low and
-de_p1db_fast_hot_low) and slow at -20 C (gain_slow_cold). The P1dB at fast, 85 C, 1.8 V meets its
-15 dBm with almost no margin.
+de_p1db_fast_hot_low) and slow at -20 C (gain_slow_cold).
 
-The passive crossings miss, and both are listed in ``signoff/pending``. Both references of the bias
-generator set their current with rppd resistors, so the stack current follows the resistor corner as
-well as the process. At ss with bcs passives the stack carries 43 mA at 85 C, against 35 mA at slow,
-and the gain compresses from low drive, so the P1dB is 14.45 dBm and the drain efficiency 19.2 %. At ff
-with wcs passives the stack carries 30 mA at -20 C and the cascode gate sits at 1.57 V. The gain then
-expands before it compresses, the input P1dB rises to 9.9 dBm, and the drive 3 dB past it takes the lv
-gate-source and gate-drain voltages to 1.76 V. No locked row is held at -20 C for stress, but the
-project holds 1.6 V there at tt and fast (lv_vgd_typical_cold). A reference whose current depends on a
-ratio of resistors rather than on one resistor's sheet value is the fix that is not yet built.
+Windows of stack current
+------------------------
+
+Less stack current lowers VG, so the gain expands before it compresses, the input P1dB rises and the
+drive 3 dB past it swings the lv gate further. More current compresses the gain from lower drive,
+worst at 1.8 V and 85 C. Each process therefore has a window of stack current, held on the drawn core
+alone (core_idle in ``signoff/pa_core.toml``) at both passive corners of that process. A floor comes
+from the lv gate-source and gate-drain voltage at P1dB + 3 dB (1.6 V), a ceiling from the P1dB at
+1.8 V and 85 C or, at tt, from the quiescent power over mismatch (80 mW). Each edge comes from pout
+runs of the final circuit at the currents given, from the crossings above, the signoff run, or a copy
+whose replica has 13 fingers in place of 12 (about 8 % less current), run by hand at fast, 85 C. The
+pout staircase steps the drive by 0.5 dB across compression, so the stress jumps by 0.07 to 0.08 V
+where the input P1dB crosses a step edge; three floors sit at such an edge.
+
+===================  ================  ===========  ================================================
+Row                  Case              Window (mA)  Runs that set it
+===================  ================  ===========  ================================================
+stack_tt             tt, 27 C          36.7 to      floor: input P1dB 8.12 dBm at 38.36 mA, rising
+                                       38.8         about 0.25 dB a mA lower, reaches the 8.5 dBm
+                                                    step edge; ceiling: idle with 30 mismatch
+                                                    samples, whose worst, 79.07 mW at 38.36 mA,
+                                                    reaches 80 mW at 38.8 mA
+stack_tt_cold        tt, -20 C         from 34.5    1.467 V at 36.04 mA, input P1dB 8.16 dBm; the
+                                                    floor keeps clear of the 8.5 dBm step edge
+stack_ss_hot         ss, 85 C, 1.8 V   32.2 to      floor: slow, input P1dB 8.86 dBm at 32.77 mA,
+                                       37.5         rising 0.248 dB a mA lower, reaches the 9.0 dBm
+                                                    step edge; ceiling: ss with bcs passives, 14.93
+                                                    dBm at 38.44 mA and 15.05 dBm at 36.95 mA (first
+                                                    attempt of doc/failures.rst)
+stack_ss_cold        ss, -20 C, 1.8 V  from 27.0    slow, -20 C: 1.579 V at 27.96 mA, input P1dB
+                                                    8.71 dBm, 1.2 mA above the 9.0 dBm step edge
+stack_ff_hot_high    ff, 85 C, 2.0 V   from 48.7    fast: 1.548 V at 51.05 mA, 1.624 V at 47.62 mA
+                                                    (13 fingers); ff with wcs passives: 1.654 V at
+                                                    42.54 mA
+stack_ff_hot_low     ff, 85 C, 1.8 V   38.0 to      floor: ff with wcs passives, 1.609 V at 37.36
+                                       47.5         mA; fast, 1.538 V at 42.06 mA (13 fingers);
+                                                    ceiling: fast, 15.46 dBm at 45.03 mA and 15.75
+                                                    dBm at 42.06 mA (13 fingers), so 15.2 dBm near
+                                                    48 mA
+stack_ff_cold        ff, -20 C, 2.0 V  from 38.0    ff with wcs passives: 1.454 V at 38.95 mA, input
+                                                    P1dB 8.00 dBm; fast: 1.362 V at 45.78 mA
+===================  ================  ===========  ================================================
+
+The windows are met at every corner of ``signoff/pa_core.toml`` but ff with wcs passives at 85 C and
+ss with bcs passives at 85 C, which are listed in ``signoff/pending`` with the crossings they stand
+for. At ss with bcs passives the stack carries 38.55 mA, over the 37.5 mA ceiling, and the P1dB is 14.93
+dBm. At ff with wcs passives it carries 42.60 mA at 2.0 V and 37.41 mA at 1.8 V, under both floors, and
+lv Vgs and Vgd reach 1.654 V and 1.609 V. The supply sense opened the corridor at ff, which the fast
+corner now meets on both sides (51.05 mA at 2.0 V, 45.10 mA at 1.8 V), but the resistor corner still
+moves each process's current by more than its window is wide. Three attempts at the bias are recorded
+in doc/failures.rst (Stack current corridor).

@@ -21,11 +21,12 @@ Block diagram
    +-----+-------+--------------+                     |             |             |
    | bias_gen                   |  VCG          power_cell     choke 0.30 nH  bypass 40 pF
    | constant-gm and threshold  +---------->  20 x pa_unit          |         and snubber
-   | references, start-up, EN,  |  VG          (lv under hv,        |
-   | replica mirror, VCG clamp  +--RFEED--+    212 ohm gates)       |
+   | references, supply sense,  |  VG          (lv under hv,        |
+   | start-up, EN, replica      +--RFEED--+    212 ohm gates)       |
+   | mirror, VCG clamp          |         |         |               |
    +----------------------------+         |         |               |
    RFIN --bond-- in_match ------------- RFG ------ G     D --bus-- DRN --+-- out_match --bond-- RFOUT
-                 (shunt L, series C)                  |                  |   (series C, shunt L)
+               (damper, shunt L, series C)            |                  |   (series C, shunt L)
                                                      VSS --bus--      2f0 trap
      |<------------------------------ pa_core ----------------------->|
 
@@ -138,9 +139,11 @@ Stability
 
 K and delta are held from 0.5 to 20 GHz twice: with the package as stated (rows k and delta), and with
 no coupling between the drain and ground buses and a 75 pH package ground (rows k_bare and delta_bare),
-so that the margin does not rest on the coupling estimate. The second K row is not met yet. The drain
-resonance near 9 GHz takes it to 0.531 at fast, and every damper tried so far costs P1dB at fast, 85 C,
-1.8 V, where the margin is 0.01 dB (``doc/failures.rst``). It is listed in ``signoff/pending``.
+so that the margin does not rest on the coupling estimate. Without the coupling a mode near 9 GHz
+closes through the package ground that the input and output returns share. A parallel R-L-C between
+the RF pad and in_match (0.1 nH and 3.5 pF across 40 ohm, resonant at 8.5 GHz) damps it on the input
+side, where the loss costs gain and no P1dB; at 5.8 GHz it adds about 1 ohm in series
+(``doc/failures.rst``).
 
 ``make touchstone`` writes the S-parameters of the whole amplifier at tt, slow and fast as Touchstone
 files under ``build/touchstone/``, with the package in their comment lines, for system simulation.
@@ -217,8 +220,8 @@ The drive is the first step of the pout staircase at least 3 dB past the input P
 Every device of the circuit is included, and the maxima are those of the kit's model cards (1.5 V
 drain-source for sg13_lv from the header of its corner file). The locked rows hold the stress at slow
 and fast, both at 85 C. The drive 3 dB past the higher P1dB at 27 C and -20 C swings the lv gate
-further, so the project's row lv_vgd_typical_cold holds sg13_lv Vgd at tt and at fast (-20 C) to the
-same 1.6 V. It is met.
+further, so the project's rows hold sg13_lv Vgs and Vgd to the same 1.6 V at every corner at -20 C
+(lv_vgs_cold, lv_vgd_cold) and Vgd at tt, 27 C (lv_vgd_typical_cold).
 
 .. stress begin
 
@@ -241,6 +244,13 @@ same 1.6 V. It is met.
 
 Quiescent point, power-down and wake-up
 ---------------------------------------
+
+The replica mirror takes its current from three sources: a constant-gm reference, whose current rises
+with temperature, a threshold reference, whose current falls with it, and a sense of VDD, an rppd
+divider into a thick-oxide device, whose current rises with the stack supply and ignores the resistor
+corner. At tt they give about a fifth, a little over half and a quarter of the current. The stack current
+is held in a window for each process, between the lv gate stress at low current and the P1dB at 1.8 V or
+the quiescent power at high current (``doc/corners.rst``).
 
 The quiescent power counts the stack supply and the bias rail together. With EN low the current of
 both rails together is the power-down current. Wake-up is the time from the EN edge until the stack
@@ -273,11 +283,11 @@ Area
 =====================================  ==============  =============================================
 Part                                   Area            Source
 =====================================  ==============  =============================================
-pa_core (power cell, bias, bypass)     106,895 um2     drawn, 561.3 um by 190.4 um (layout script)
-MIM capacitors of the matching         0.072 mm2       sum of the cap_cmim devices of in_match and
+pa_core (power cell, bias, bypass)     117,603 um2     drawn, 608.9 um by 193.1 um (layout script)
+MIM capacitors of the matching         0.074 mm2       sum of the cap_cmim devices of in_match and
 networks                                               out_match
-four coils (0.30, 0.42, 0.80, 0.876    about 0.25 mm2  estimate, 250 um by 250 um a coil with its
-nH)                                                    keep-out, not drawn
+five coils (0.1, 0.30, 0.42, 0.876,    about 0.31 mm2  estimate, 250 um by 250 um a coil with its
+0.9 nH)                                                keep-out, not drawn
 =====================================  ==============  =============================================
 
 The matching networks are not drawn, so their area is an estimate, and the pads are not included.
@@ -305,7 +315,8 @@ Load                              5 + j3.4 ohm from load-pull     found again by
                                                                   cascode sets the knee and the drain
                                                                   capacitance
 Bias                              fixed gate bias (section II.A)  replica mirror from a constant-gm and a
-                                                                  threshold reference, with EN and
+                                                                  threshold reference and a supply
+                                                                  sense, with EN and
                                                                   power-down, so the quiescent current
                                                                   holds over corners and the stage can
                                                                   be switched off between bursts
@@ -333,7 +344,7 @@ P1dB at 5.8 GHz                19.8 dBm         17.27 dBm
 Small-signal gain              8 dB             10.10 dB
 Drain efficiency at P1dB       28.1 %           27.05 %
 Supply current at P1dB         177 mA           104 mA
-Die or core area               1.45 by 0.85 mm  0.107 mm2
+Die or core area               1.45 by 0.85 mm  0.118 mm2
                                                 core only
 =============================  ===============  ============
 

@@ -231,12 +231,12 @@ reattached.
      - With no coupling between the drain and ground buses, least K is 0.750 at fast near 9.1 GHz,
        and with a 75 pH package ground as well 0.553.
      - serious
-     - Open. The bus coupling (``kbus``) and the package ground (``lground``) are parameters of the
+     - The bus coupling (``kbus``) and the package ground (``lground``) are parameters of the
        package that every bench includes, and the rows k_bare and delta_bare hold K and delta with no
-       coupling and a 75 pH ground. Three dampers were tried (doc/failures.rst); each that held K cost
-       0.1 to 0.2 dB of P1dB at fast, 85 C, 1.8 V.
-     - ``sparam``: least K 0.877 / 1.209 / 0.531 at tt / slow / fast with no coupling and 75 pH
-       (k_bare, listed in ``signoff/pending``); largest delta 0.887 (delta_bare, met)
+       coupling and a 75 pH ground. A parallel R-L-C between the RF pad and in_match, resonant at
+       8.5 GHz, damps the mode (H1).
+     - ``sparam``: rows k_bare and delta_bare met at every corner, and at every crossing of
+       doc/corners.rst
    * - G2
      - Two of the three stacked parts of each unit's hv device reach their gate strap through the
        poly of the parts below, about 0.5 ohm over the array that the extraction cannot see.
@@ -250,10 +250,10 @@ reattached.
      - The stack current follows the resistor corner, and the corners pair ss with wcs and ff with
        bcs, where the effects cancel.
      - serious
-     - Open. A window of stack current for each process, held on core_idle at the passive
-       crossings, and a bias whose current rises with the process's speed.
-     - ``make crossings``; the rows crossing_ss_bcs_p1db and crossing_ff_wcs_stress stay in
-       ``signoff/pending``
+     - A window of stack current for each process, held on core_idle at both passive corners of the
+       process, and a supply sense in the bias whose current ignores the resistor corner (H4).
+     - ``make crossings``; ``signoff run signoff/pa_core.toml``. ff with wcs passives at -20 C is met;
+       ss with bcs passives and ff with wcs passives at 85 C still miss (``signoff/pending``)
    * - G4
      - The bias generator is placed and routed from its netlist, with the mirror pairs neither
        interdigitated nor flanked by dummies.
@@ -277,16 +277,18 @@ reattached.
    * - G7
      - p1db_fast_hot_low is met by 0.02 dB on estimates that G1 and G2 show to be optimistic.
      - moderate
-     - The gate straps cost 0.01 dB there. No damper was kept, because each cost 0.1 to 0.2 dB there;
-       margin waits for the bias work of G3.
-     - ``pout`` at fast, 85 C, 1.8 V: 15.01 dBm (row p1db_fast_hot_low)
+     - The gate straps cost 0.01 dB there. The supply sense lowers the stack current at 1.8 V by about
+       6 mA against 2.0 V, which gives the margin, and the input damper of H1 costs no P1dB there.
+     - ``pout`` at fast, 85 C, 1.8 V: 15.46 dBm (row p1db_fast_hot_low)
    * - W1
      - No single band of stack current holds both the stress at ff with wcs passives (about 48 mA
        needed at 85 C, 2.0 V) and the P1dB at ss with bcs passives (14.45 dBm at 43 mA).
      - serious
-     - Open. The binding rows held at the crossings, ff with wcs passives added at 85 C, and a window
-       for each process on core_idle.
-     - ``make crossings`` with the new crossing
+     - The binding rows run at seven crossings, ff with wcs passives at 85 C with both supplies among
+       them, and a window for each process on core_idle (doc/corners.rst). Three attempts at the bias
+       are recorded; ss with bcs passives gives 14.93 dBm, and ff with wcs passives at 85 C takes the lv
+       gate to 1.654 V at 2.0 V and 1.609 V at 1.8 V. Both stay listed.
+     - ``make crossings``
    * - W2
      - The two-stage budget does not close: four scaled units give 10.3 dBm where the main stage at
        40 % current needs about 12.5 dBm of input.
@@ -306,5 +308,79 @@ reattached.
    * - W5
      - The K rows without the coupling have almost no P1dB to pay with.
      - serious
-     - Each lever was judged in the same runs on sparam and on pout at slow and at fast, 85 C, 1.8 V.
-     - three recorded attempts (doc/failures.rst); k_bare stays listed
+     - The mode was placed and damped on the input side, where the loss costs gain and no P1dB. Each
+       damper was judged on sparam with no coupling and 75 pH and on pout (doc/failures.rst).
+     - ``sparam``: k_bare met; ``pout`` at fast, 85 C, 1.8 V: 15.46 dBm
+
+A fifth round reviewed the strapped core (H1 to H4) and the plan for the bias, the mode and the
+two-stage amplifier (Q1 to Q5). Figures are from the extracted core with the bus inductance reattached;
+the runs are those of ``make crossings`` (doc/corners.rst) and of ``signoff sim signoff/saupa.toml
+BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - H1
+     - k_bare stays under 1 (0.531 at fast near 9.1 GHz), and the loop of the mode is not named.
+     - serious
+     - The loop was placed by one-change runs: the input and output returns share the package ground,
+       whose voltage reaches the gates through in_match and RFG. A parallel R-L-C of 0.1 nH and 3.5 pF
+       across 40 ohm between the RF pad and in_match, resonant at 8.5 GHz, adds loss there and about
+       1.1 ohm at 5.8 GHz; in_match's shunt coil is 0.9 nH (doc/failures.rst, K without the bus
+       coupling).
+     - ``sparam`` with no coupling and 75 pH: k_bare met at tt, slow and fast and at fast, 85 C, 1.8 V
+       (1.187); ``pout``: 15.46 dBm at fast, 85 C, 1.8 V
+   * - H2
+     - The lv gate stress is worst cold, and lv_vgd_typical_cold does not judge tt or slow at -20 C.
+     - serious
+     - Rows lv_vgs_cold and lv_vgd_cold hold lv Vgs and Vgd at P1dB + 3 dB at -20 C at every corner;
+       lv_vgd_typical_cold is kept.
+     - ``pout`` at tt, slow and fast, -20 C: at most 1.579 V (slow, -20 C)
+   * - H3
+     - The model bench starts its second ngspice run when a core looks idle, so its order depends on
+       the machine's load.
+     - moderate
+     - Open: a fixed plan for the model bench comes with the bias generator's mode.
+     - not built
+   * - H4
+     - The passive crossings miss on the strapped core: 14.416 dBm at ss with bcs passives, 1.770 V and
+       1.757 V at ff with wcs passives, 85 C and -20 C.
+     - serious
+     - A supply sense feeds a quarter of the replica current at tt: an rppd divider from VDD, whose
+       ratio ignores the resistor corner, drives a thick-oxide device near its zero-temperature point.
+       The divider is switched off with EN.
+     - ``make crossings``: ff with wcs passives at -20 C 1.454 V (met); ss with bcs passives 14.93 dBm
+       and ff with wcs passives at 85 C 1.654 V, listed in ``signoff/pending``
+   * - Q1
+     - At ff and 85 C one current serves both supplies, which leaves about 1 mA of window.
+     - serious
+     - The supply sense makes the stack current rise with VDD, about 6 mA from 1.8 to 2.0 V at fast,
+       85 C; the windows of doc/corners.rst are held on core_idle.
+     - ``signoff run signoff/pa_core.toml``: fast meets both windows (45.10 mA at 1.8 V, 51.05 mA at
+       2.0 V); ff with wcs passives misses both, listed
+   * - Q2
+     - The deep class-AB share was to be set without slow at -20 C, the least current.
+     - serious
+     - Open: the mode is not built yet.
+     - not built
+   * - Q3
+     - saupa2's inner loop rows ran only with the grounds joined.
+     - serious
+     - Open: saupa2 is not built yet.
+     - not built
+   * - Q4
+     - The kick-and-ring test kicked only at P1dB + 3 dB.
+     - serious
+     - Open: saupa2 is not built yet.
+     - not built
+   * - Q5
+     - ``at = {temp = -20}`` on lv_vgd_typical_cold would move tt off 27 C.
+     - serious
+     - The row is kept as it is, and the cold rows of H2 stand beside it.
+     - ``pout`` at tt, 27 C: 1.547 V (lv_vgd_typical_cold)

@@ -286,20 +286,63 @@ gate resistors and the trap damper.
 Passive crossings of the bias
 -----------------------------
 
-At the crossings of process against passives the stack current follows the rppd corner of both
+At the crossings of process against passives the stack current first followed the rppd corner of both
 references: 43 mA at ss with bcs passives (85 C) and 30 mA at ff with wcs passives (-20 C), against
-35 mA and 38 mA at slow and fast. The first gives 14.45 dBm of P1dB and 19.2 % of drain efficiency,
-the second 1.76 V of lv gate-source and gate-drain voltage at P1dB + 3 dB (doc/corners.rst). Both are
-listed in ``signoff/pending``. The fix, a reference current set by a ratio of resistors, is not built.
+35 mA and 38 mA at slow and fast. The first gave 14.45 dBm of P1dB and 19.2 % of drain efficiency, the
+second 1.76 V of lv gate-source and gate-drain voltage at P1dB + 3 dB. The supply sense of the next
+section takes part of the replica current from a resistor ratio, which ignores the rppd corner.
+
+Stack current corridor
+----------------------
+
+At ff and 85 C one stack current served both supplies: the lv gate at P1dB + 3 dB with 2.0 V wanted
+about 47 mA or more, and P1dB with 1.8 V about 50 mA or less, and the passive crossings moved the
+current by the rppd corner on top. The bias now feeds the replica partly from a supply sense: an rppd
+divider from VDD, whose ratio ignores the resistor corner, holds the gate of a thick-oxide device near
+its zero-temperature point, so its current rises with VDD and with the process speed alone. The windows
+of stack current that follow from the runs are set out in doc/corners.rst. Each attempt was judged on
+``idle`` at every crossing and on ``pout`` at the binding ones:
+
+1. A third of the replica current at tt from the supply sense, on the input match before the damper of
+   K. ss with bcs passives carried 36.95 mA and gave 15.05 dBm; ff with wcs passives at 85 C carried
+   46.67 mA at 2.0 V (lv Vgs 1.534 V) and 39.17 mA at 1.8 V (1.564 V), and 43.38 mA at -20 C, 2.0 V
+   (1.365 V). fast, 85 C, 1.8 V carried 45.78 mA and gave 15.38 dBm. slow, 85 C carried 31.95 mA and
+   gave 15.88 dBm and 1.560 V, slow, -20 C 27.03 mA and 1.591 V. tt carried 38.87 mA, with a quiescent
+   power of 75.95 mW, about 80.3 mW at the worst of the mismatch samples. With the damper in place the
+   input P1dB at slow, 85 C would rise from 8.89 to about 9.08 dBm and move the stress drive a step up.
+2. A second tap on the divider driving a thin-oxide transconductor of 3.1 um by 8 um, so that the slow
+   corner keeps its current cold and the ss resistor spread shrinks. ss with bcs passives gave 15.18 dBm
+   at 35.7 mA and fast, 85 C, 1.8 V 15.47 dBm at 44.8 mA, but the gain at slow, 85 C fell, its input P1dB
+   rose from 8.89 to 9.13 dBm, the stress drive stepped from 12.0 to 12.5 dBm, and lv Vgd reached
+   1.640 V. It was reverted.
+3. The single tap with the divider switched off by EN (the power-down current back to 0.145 uA at tt),
+   and the three feeds rebalanced with the damper of K in place: a quarter of the replica current at tt
+   from the supply sense, a fifth from the constant-gm reference and the rest from the threshold
+   reference. This is kept. Its figures are in the crossings table of doc/corners.rst: ss with bcs
+   passives gives 14.93 dBm at 38.55 mA, and ff with wcs passives at 85 C and 2.0 V takes lv Vgs and Vgd
+   to 1.654 V at 42.60 mA.
+
+A linear fit of each feed's share of the stack current at eleven cases showed that no mix of the three
+feeds meets every window at once: slow at 85 C at least 32.8 mA and at -20 C at least 28 mA, tt at most
+38.2 mA, fast at 85 C and 1.8 V at most 46.5 mA, ff with wcs passives at 85 C and 2.0 V at least 47 mA
+and ss with bcs passives at most 36 mA. The best mix misses by about 5 %. The supply share is 1.6 times
+larger at tt than at ss with bcs passives, because the thick-oxide device's threshold moves its current
+at a fixed gate voltage, so a supply share large enough to lift ff with wcs passives starves slow. Both misses stay in ``signoff/pending``.
+
+The stress figure is not smooth in the current. The pout staircase steps the drive by 0.5 dB across
+compression, so lv Vgs and Vgd at P1dB + 3 dB jump by 0.07 to 0.08 V when the input P1dB crosses a step
+edge. The floor of the slow, 85 C window is set by that edge (input P1dB 9.0 dBm), not by a smooth
+trend.
 
 P1dB at fast, 85 C, 1.8 V on the extracted core
 -----------------------------------------------
 
-The P1dB at fast, 85 C and 1.8 V is 15.02 dBm on the extracted core (row p1db_fast_hot_low), 0.3 dB
-under the 15.3 dBm that was expected. The bus inductance costs about 0.5 dB there, and the stack current
-hot (50 mA) cannot fall further without taking the lv gate-drain voltage at fast, 85 C and 2.0 V past
-1.6 V (lv gate-drain voltage at fast, 85 C with a flat stack current, above). The row is met with
-almost no margin.
+The P1dB at fast, 85 C and 1.8 V was 15.02 dBm on the extracted core (row p1db_fast_hot_low), 0.3 dB
+under the 15.3 dBm that was expected. The bus inductance costs about 0.5 dB there, and with a bias that
+did not see VDD the stack current hot (50 mA) could not fall without taking the lv gate-drain voltage at
+fast, 85 C and 2.0 V past 1.6 V (lv gate-drain voltage at fast, 85 C with a flat stack current, above).
+With the supply sense the stack carries about 6 mA less at 1.8 V than at 2.0 V, and the P1dB there is
+15.46 dBm.
 
 Reversed small-signal source of the model bench
 -----------------------------------------------
@@ -445,11 +488,11 @@ unchanged unless stated (S21 at fast 11.21 dB and at slow 8.58 dB before):
    resistors damp less (80 ohm gave 1.18, 120 ohm with 0.07 nH gave 0.94), and a 0.7 nH shunt coil
    opened a dip near 4.5 GHz. This one is kept.
 
-With the sixth, least K with no coupling and 75 pH is 1.194 / 1.202 / 1.189 at tt / slow / fast, 1.190
-at fast, 85 C, 1.8 V and 1.18 to 1.21 at the passive crossings, its least now at 20 GHz. S21 falls
-0.19 dB at slow (8.39 dB) and 0.20 dB at slow, -20 C, S11 improves to -17 dB or better, and P1dB did not
-fall (15.61 dBm at slow and 15.07 dBm at fast, 85 C, 1.8 V). With the damper, a package ground of up to
-about 100 pH holds K above 1 at fast (1.13 at 100 pH, 1.01 at 125 pH).
+On the former bias the sixth held least K with no coupling and 75 pH at 1.194 / 1.202 / 1.189 at tt /
+slow / fast, its least now at 20 GHz. S21 fell 0.19 dB at slow (8.39 dB) and 0.20 dB at slow, -20 C,
+S11 improved to -17 dB or better, and P1dB did not fall (15.61 dBm at slow and 15.07 dBm at fast, 85 C,
+1.8 V). With the damper, a package ground of up to about 100 pH holds K above 1 at fast (1.13 at 100 pH,
+1.01 at 125 pH). The figures on the final bias are those of the row k_bare and of doc/corners.rst.
 
 Save list lost in a clone with capitals in its path
 ---------------------------------------------------

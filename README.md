@@ -4,8 +4,8 @@ Saupa is a single-stage class-AB power amplifier for the 5.15 to 5.85 GHz band o
 transmitter, on IHP SG13G2. It is rated by its output 1 dB compression point at 5.8 GHz. The stage is
 an sg13_lv_nmos common-source device under an sg13_hv_nmos common-gate cascode, because the thin
 device cannot take the drain swing, and its drain load was found again by load-pull for this pair. A
-replica current mirror fed from a constant-gm reference and a threshold reference sets the class-AB
-quiescent current, and a cascode-gate source held by a shunt clamp, whose level rises with temperature,
+replica current mirror fed from a constant-gm reference, a threshold reference and a sense of the
+stack supply sets the class-AB quiescent current, and a cascode-gate source held by a shunt clamp, whose level rises with temperature,
 sets the cascode gate. The stack runs from 1.8 to 2.0 V and the bias
 from a 1.2 V rail, over -20 to 85 C. The design adapts the single-device class-AB amplifier of "Design
 of a C-Band CMOS Class AB Power Amplifier for an Ultra Low Supply Voltage of 1.9 V" (Carls et al.).
@@ -20,7 +20,8 @@ of a C-Band CMOS Class AB Power Amplifier for an Ultra Low Supply Voltage of 1.9
   | VCG generator           +--/\/\--+       |          |
   +-------------------------+        |       |          |
 RFIN -bond- in_match ------------- RFG ---- G   D ---- DRN -+- out_match -bond- RFOUT
-            (shunt L, series C)                 |            |  (series C, shunt L)
+            (damper, shunt L,                   |            |  (series C, shunt L)
+             series C)
                                                VSS        2f0 trap
   |<----------------------- pa_core --------------------->|
 ```
@@ -77,12 +78,13 @@ The rows of the project's own, from the same run:
 | small-signal gain of the model, at -4 dBm | at least 7 dB | 10.04 (tt), 8.49 (slow), 11.05 (fast) | model_gain |
 | stack current of the drawn core alone (`signoff/pa_core.toml`) | 25 to 60 mA | 36.77 (tt), 34.90 (slow), 38.23 (fast) | core_idle |
 
-The stress rows are judged at slow and at fast, both at 85 C, with the drive at the first step at least
-3 dB past the input P1dB; every device of the circuit is included. The crossings of the specification's
-ranges are in `doc/corners.rst` (run before the gate straps): two of them miss (P1dB at ss with bcs
-passives, and lv stress at ff with wcs passives at -20 C) and are listed in `signoff/pending`. The K row
-with no bus coupling is not met: the drain resonance near 9 GHz takes it under 1 at tt and fast, and
-every damper tried costs P1dB at fast, 85 C, 1.8 V, where the margin is 0.01 dB (`doc/failures.rst`).
+The stress rows are judged at slow and at fast, both at 85 C, and by the project's rows at every corner
+at -20 C, with the drive at the first step at least 3 dB past the input P1dB; every device of the
+circuit is included. The stack current is held in a window for each process, at both passive corners of
+that process, on the drawn core alone (`signoff/pa_core.toml`). The windows and the crossings of the
+specification's ranges are in `doc/corners.rst`. Two crossings miss and are listed in
+`signoff/pending` with their windows: the P1dB at ss with bcs passives, 85 C, and the lv gate stress at
+ff with wcs passives, 85 C, where the resistor corner moves the stack current out of its window.
 
 The datasheet, `doc/datasheet.rst`, gives every row with the run that made it, the curves, the
 behavioural model's records, device stress, the quiescent point, area and the changes from the
@@ -95,12 +97,12 @@ of processor time), and `make typical` 12 minutes, most of it one pout run on th
 ## Layout
 
 The drawn core (``doc/core.rst``) holds the power cell, the bias generator, the gate feed and the
-cascode-gate bypass in 561.3 um by 190.4 um (106,895 um2, from the layout script). Each of the three
+cascode-gate bypass in 608.9 um by 193.1 um (117,603 um2, from the layout script). Each of the three
 stacked parts of every hv device has its own contacted gate strap, so no gate current crosses the poly
 of another part; the resistance that the capacitance-only extraction does not see is estimated there. It passes the kit's
 DRC, matches its schematic in LVS and is extracted by `signoff run signoff/pa_core.toml`. The matching
-networks stay schematic. Their capacitors hold about 0.07 mm2 of MIM and their four coils would take
-roughly 0.03 mm2 each, so about 0.25 mm2 is estimated for them with spacing; no layout backs that
+networks stay schematic. Their capacitors hold about 0.074 mm2 of MIM and their five coils would take
+roughly 0.03 mm2 each, so about 0.31 mm2 is estimated for them with spacing; no layout backs that
 estimate.
 
 ![pa_core layout](doc/figures/pa_core_layout.png)
@@ -115,7 +117,7 @@ packages numpy, scipy, scikit-rf, matplotlib, pillow and pytest, and this packag
 
 `make layout` draws the core, its wire loads and picture, and the merged extraction. `make loadpull`
 runs the full load-pull grid at tt and redraws `doc/figures/loadpull_tt.png`. `make crossings` runs the
-sparam, function, idle and pout benches at the four crossings of the specification's ranges and writes
+sparam, function, idle and pout benches at seven crossings of the specification's ranges and writes
 the table of `doc/corners.rst`. `make model` runs the model bench at the three corners, and then
 `make records` runs the two-tone and 52-tone records on the model and draws their plots and the table
 `doc/records.rst`. `make curves` runs pout and sparam at the three corners and draws the datasheet's
