@@ -78,43 +78,45 @@ extracted netlist, and the knee and load-pull rows use the schematic power cell.
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Specification rows, signoff run of commit d225cf4 on a clean clone (.ci/run)
+.. table:: Specification rows, signoff run of commit 1593654 on a clean clone (.ci/run)
 
-   ====================  ==========  =====================================  ====================================  =====================================  ==========  ================  ================
-   Row                   Limit       tt                                     slow                                  fast                                   Bench       Netlist           Status
-   ====================  ==========  =====================================  ====================================  =====================================  ==========  ================  ================
-   p1db                  >= 15 dBm   17.27                                  15.57                                 17.83                                  pout        extracted         met
-   gain                  >= 7 dB     10.1                                   8.577                                 11.16                                  sparam      extracted         met
-   de_p1db               >= 18 %     27.05                                  22.47                                 28.42                                  pout        extracted         met
-   s11                   <= -8 dB    -14.01                                 -13.16                                -15.19                                 sparam      extracted         met
-   k                     >= 1        1.516                                  1.524                                 1.263                                  sparam      extracted         met
-   delta                 <= 1        0.8872                                 0.886                                 0.8889                                 sparam      extracted         met
-   lv_vgs                <= 1.6 V                                           1.503 (85 C)                          1.512 (85 C)                           pout        extracted         met
-   lv_vgd                <= 1.6 V                                           1.503 (85 C)                          1.512 (85 C)                           pout        extracted         met
-   lv_vds                <= 1.5 V                                           1.085 (85 C)                          1.325 (85 C)                           pout        extracted         met
-   hv_vgs                <= 3 V                                             1.569 (85 C)                          1.543 (85 C)                           pout        extracted         met
-   hv_vgd                <= 3 V                                             1.805 (85 C)                          1.909 (85 C)                           pout        extracted         met
-   hv_vds                <= 3 V                                             1.832 (85 C)                          2.083 (85 C)                           pout        extracted         met
-   pq                    <= 80 mW    71.74                                                                                                               idle        extracted         met
-   pq_mismatch           <= 80 mW    76.02 (worst of 30 samples)                                                                                         idle        extracted         met
-   startup               <= 2 us     0.416 (-20 C)                          0.606 (-20 C)                         0.28 (-20 C)                           idle        extracted         met
-   function_tt           >= 7 dB     9.983                                                                                                               function    extracted         met
-   function              >= 7 dB     9.983                                  8.467                                 11.01                                  function    extracted         met
-   model_p1db            <= 0.5 dB   0.009                                  0.012                                 0.011                                  model       model, extracted  met
-   p1db_stretch          >= 18 dBm   17.27                                                                                                               pout        extracted         missed (stretch)
-   im3                   <= -30 dBc  -31.02                                 -30.37                                -31.19                                 model       model, extracted  met (stretch)
-   lv_vds_sleep          <= 1.5 V    0.7787                                 0.7413                                0.7664                                 idle        extracted         met
-   knee_current          >= 250 mA                                          289                                                                          dciv        schematic         met
-   loadpull_gain_rise    >= 0 dB     2.053                                                                                                               loadpull    schematic         met
-   loadpull_p1db_fall    >= 0 dB     1.707                                                                                                               loadpull    schematic         met
-   lv_vgd_typical_cold   <= 1.6 V    1.581                                                                        1.539                                  pout        extracted         met
-   model_gain            >= 7 dB     10.04                                  8.493                                 11.05                                  model_gain  model, extracted  met
-   k_bare                >= 1        0.8771 (bus coupling 0, 75 pH ground)  1.209 (bus coupling 0, 75 pH ground)  0.5312 (bus coupling 0, 75 pH ground)  sparam      extracted         missed
-   delta_bare            <= 1        0.8846 (bus coupling 0, 75 pH ground)  0.883 (bus coupling 0, 75 pH ground)  0.8872 (bus coupling 0, 75 pH ground)  sparam      extracted         met
-   p1db_fast_hot_low     >= 15 dBm                                                                                15.01 (85 C, 1.8 V)                    pout        extracted         met
-   de_p1db_fast_hot_low  >= 18 %                                                                                  19.84 (85 C, 1.8 V)                    pout        extracted         met
-   gain_slow_cold        >= 7 dB                                            8.557 (-20 C)                                                                sparam      extracted         met
-   ====================  ==========  =====================================  ====================================  =====================================  ==========  ================  ================
+   ====================  ==========  =====================================  =====================================  =====================================  ==========  ================  ================
+   Row                   Limit       tt                                     slow                                   fast                                   Bench       Netlist           Status
+   ====================  ==========  =====================================  =====================================  =====================================  ==========  ================  ================
+   p1db                  >= 15 dBm   17.17                                  15.82                                  17.26                                  pout        extracted         met
+   gain                  >= 7 dB     10.14                                  8.002                                  11.91                                  sparam      extracted         met
+   de_p1db               >= 18 %     26.8                                   23.24                                  26.56                                  pout        extracted         met
+   s11                   <= -8 dB    -19.26                                 -16.87                                 -18.29                                 sparam      extracted         met
+   k                     >= 1        1.5                                    1.5                                    1.517                                  sparam      extracted         met
+   delta                 <= 1        0.8748                                 0.8735                                 0.877                                  sparam      extracted         met
+   lv_vgs                <= 1.6 V                                           1.542 (85 C)                           1.548 (85 C)                           pout        extracted         met
+   lv_vgd                <= 1.6 V                                           1.542 (85 C)                           1.548 (85 C)                           pout        extracted         met
+   lv_vds                <= 1.5 V                                           1.084 (85 C)                           1.324 (85 C)                           pout        extracted         met
+   hv_vgs                <= 3 V                                             1.573 (85 C)                           1.549 (85 C)                           pout        extracted         met
+   hv_vgd                <= 3 V                                             1.806 (85 C)                           1.911 (85 C)                           pout        extracted         met
+   hv_vds                <= 3 V                                             1.839 (85 C)                           2.107 (85 C)                           pout        extracted         met
+   pq                    <= 80 mW    74.88                                                                                                                idle        extracted         met
+   pq_mismatch           <= 80 mW    79.07 (worst of 30 samples)                                                                                          idle        extracted         met
+   startup               <= 2 us     0.434 (-20 C)                          0.642 (-20 C)                          0.284 (-20 C)                          idle        extracted         met
+   function_tt           >= 7 dB     10.02                                                                                                                function    extracted         met
+   function              >= 7 dB     10.02                                  7.903                                  11.74                                  function    extracted         met
+   model_p1db            <= 0.5 dB   0.003                                  0.006                                  0.012                                  model       model, extracted  met
+   p1db_stretch          >= 18 dBm   17.17                                                                                                                pout        extracted         missed (stretch)
+   im3                   <= -30 dBc  -31.73                                 -29.56                                 -34.88                                 model       model, extracted  missed (stretch)
+   lv_vds_sleep          <= 1.5 V    0.7803                                 0.751                                  0.7534                                 idle        extracted         met
+   knee_current          >= 250 mA                                          289                                                                           dciv        schematic         met
+   loadpull_gain_rise    >= 0 dB     2.051                                                                                                                loadpull    schematic         met
+   loadpull_p1db_fall    >= 0 dB     1.693                                                                                                                loadpull    schematic         met
+   lv_vgd_typical_cold   <= 1.6 V    1.547                                                                         1.349                                  pout        extracted         met
+   lv_vgs_cold           <= 1.6 V    1.467 (-20 C)                          1.579 (-20 C)                          1.362 (-20 C)                          pout        extracted         met
+   lv_vgd_cold           <= 1.6 V    1.467 (-20 C)                          1.579 (-20 C)                          1.349 (-20 C)                          pout        extracted         met
+   model_gain            >= 7 dB     10.05                                  7.959                                  11.71                                  model_gain  model, extracted  met
+   k_bare                >= 1        1.194 (bus coupling 0, 75 pH ground)   1.2 (bus coupling 0, 75 pH ground)     1.139 (bus coupling 0, 75 pH ground)   sparam      extracted         met
+   delta_bare            <= 1        0.8727 (bus coupling 0, 75 pH ground)  0.8705 (bus coupling 0, 75 pH ground)  0.8764 (bus coupling 0, 75 pH ground)  sparam      extracted         met
+   p1db_fast_hot_low     >= 15 dBm                                                                                 15.46 (85 C, 1.8 V)                    pout        extracted         met
+   de_p1db_fast_hot_low  >= 18 %                                                                                   21.2 (85 C, 1.8 V)                     pout        extracted         met
+   gain_slow_cold        >= 7 dB                                            8.678 (-20 C)                                                                 sparam      extracted         met
+   ====================  ==========  =====================================  =====================================  =====================================  ==========  ================  ================
 
 .. rows end
 
@@ -227,18 +229,18 @@ further, so the project's rows hold sg13_lv Vgs and Vgd to the same 1.6 V at eve
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Peak device voltages (V) at P1dB + 3 dB, pout bench on the extracted core, signoff run of commit d225cf4 on a clean clone (.ci/run)
+.. table:: Peak device voltages (V) at P1dB + 3 dB, pout bench on the extracted core, signoff run of commit 1593654 on a clean clone (.ci/run)
 
-   ============  =======  ==========  ==========  ========  ===========
-   Device, pair  Maximum  slow, 85 C  fast, 85 C  tt, 27 C  fast, -20 C
-   ============  =======  ==========  ==========  ========  ===========
-   sg13_lv Vgs   1.6      1.503       1.512       1.581     1.538
-   sg13_lv Vgd   1.6      1.503       1.512       1.581     1.539
-   sg13_lv Vds   1.5      1.085       1.325       1.206     1.327
-   sg13_hv Vgs   3        1.569       1.543       1.536     1.617
-   sg13_hv Vgd   3        1.805       1.909       1.800     1.714
-   sg13_hv Vds   3        1.832       2.083       2.036     2.281
-   ============  =======  ==========  ==========  ========  ===========
+   ============  =======  ==========  ==========  ========  =========  ===========  ===========
+   Device, pair  Maximum  slow, 85 C  fast, 85 C  tt, 27 C  tt, -20 C  slow, -20 C  fast, -20 C
+   ============  =======  ==========  ==========  ========  =========  ===========  ===========
+   sg13_lv Vgs   1.6      1.542       1.548       1.547     1.467      1.579        1.362
+   sg13_lv Vgd   1.6      1.542       1.548       1.547     1.467      1.579        1.349
+   sg13_lv Vds   1.5      1.084       1.324       1.205     1.206      1.085        1.326
+   sg13_hv Vgs   3        1.573       1.549       1.536     1.483      1.470        1.575
+   sg13_hv Vgd   3        1.806       1.911       1.800     1.725      1.663        1.711
+   sg13_hv Vds   3        1.839       2.107       2.032     2.123      2.042        2.228
+   ============  =======  ==========  ==========  ========  =========  ===========  ===========
 
 .. stress end
 
@@ -261,18 +263,18 @@ row holds the longer of both cases.
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Quiescent point, power-down and wake-up, idle bench on the extracted core, signoff run of commit d225cf4 on a clean clone (.ci/run)
+.. table:: Quiescent point, power-down and wake-up, idle bench on the extracted core, signoff run of commit 1593654 on a clean clone (.ci/run)
 
    ======  =====  ==================  ======================  ====================  =======================  ====================
    Corner  Temp   Stack current (mA)  Bias rail current (mA)  Quiescent power (mW)  Power-down current (uA)  Wake-up from EN (us)
    ======  =====  ==================  ======================  ====================  =======================  ====================
-   tt      27 C   36.7                1.11                    71.7                  0.14                     0.35
-   tt      -20 C  32.4                1.02                    63.3                  0.05                     0.42
-   tt      85 C   42.6                1.24                    83.0                  1.07                     0.31
-   slow    85 C   34.9                1.08                    64.2                  0.33                     0.43
-   slow    -20 C  26.5                0.89                    49.1                  0.04                     0.61
-   fast    -20 C  38.2                1.16                    78.7                  0.08                     0.28
-   fast    85 C   51.1                1.42                    105.1                 3.03                     0.22
+   tt      27 C   38.3                1.23                    74.9                  0.14                     0.33
+   tt      -20 C  36.0                1.20                    70.4                  0.05                     0.43
+   tt      85 C   41.0                1.27                    80.0                  1.07                     0.26
+   slow    85 C   32.7                1.07                    60.4                  0.33                     0.39
+   slow    -20 C  28.0                0.97                    51.7                  0.04                     0.64
+   fast    -20 C  45.7                1.49                    94.1                  0.08                     0.28
+   fast    85 C   51.0                1.53                    104.9                 3.04                     0.26
    ======  =====  ==================  ======================  ====================  =======================  ====================
 
 .. quiescent end
@@ -340,10 +342,10 @@ extracted core:
 Figure                         Original         Saupa (tt)
 =============================  ===============  ============
 Supply                         1.9 V            1.9 V
-P1dB at 5.8 GHz                19.8 dBm         17.27 dBm
-Small-signal gain              8 dB             10.10 dB
-Drain efficiency at P1dB       28.1 %           27.05 %
-Supply current at P1dB         177 mA           104 mA
+P1dB at 5.8 GHz                19.8 dBm         17.17 dBm
+Small-signal gain              8 dB             10.14 dB
+Drain efficiency at P1dB       28.1 %           26.80 %
+Supply current at P1dB         177 mA           102 mA
 Die or core area               1.45 by 0.85 mm  0.118 mm2
                                                 core only
 =============================  ===============  ============

@@ -502,3 +502,16 @@ capitals in its name. ngspice lowercases the whole ``save`` line, the backquoted
 the post script's path was not found, only the drive level was saved, the early end never fired and
 every pout run went to 16 dBm and failed in its post script. The path now goes through a variable set
 with ``setcs``, which keeps its case.
+
+CI time with the cold stress rows
+---------------------------------
+
+The rows lv_vgs_cold and lv_vgd_cold add pout runs at tt and slow at -20 C, and one at fast at -20 C that
+repeats the fast corner's own temperature, because signoff makes a run of its own for every ``at``.
+``.ci/run`` took 34 min 19 s on a clean clone, against 25 min 38 s before. The three model runs start
+about 9 minutes in, behind the idle and function runs, and with every job slot busy each runs its two
+ngspice runs one after the other, so the model run at fast ends last, 30 minutes in. The CI time is
+listed in ``signoff/pending``. With a fixed plan for the model bench, both runs side by side, the
+spec check would end with the last pout run, by an estimate from this run's folders about 5 minutes
+sooner.
+

@@ -41,42 +41,44 @@ by design; the run folders hold the extracted pa_core.
 
 | Figure | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| P1dB at 5.8 GHz | at least 15 dBm | 17.27 | 15.57 | 17.83 | pout |
-| S21 at 5.8 GHz | at least 7 dB | 10.10 | 8.58 | 11.16 | sparam |
-| drain efficiency at P1dB | at least 18 % | 27.05 | 22.47 | 28.42 | pout |
-| worst S11, 5.15 to 5.85 GHz | at most -8 dB | -14.01 | -13.16 | -15.19 | sparam |
-| least K, 0.5 to 20 GHz | above 1 | 1.516 | 1.524 | 1.263 | sparam |
-| largest delta, 0.5 to 20 GHz | below 1 | 0.887 | 0.886 | 0.889 | sparam |
-| lv Vgs at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.503 | 1.512 | pout |
-| lv Vgd at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.503 | 1.512 | pout |
-| lv Vds at P1dB + 3 dB, 85 C | at most 1.5 V |  | 1.085 | 1.325 | pout |
-| hv Vgs at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.569 | 1.543 | pout |
-| hv Vgd at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.805 | 1.909 | pout |
-| hv Vds at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.832 | 2.083 | pout |
-| quiescent power | at most 80 mW | 71.74 |  |  | idle |
-| quiescent power, worst of 30 mismatch samples | at most 80 mW | 76.02 |  |  | idle |
-| start-up, worst of -20 and 85 C | at most 2 us | 0.416 | 0.606 | 0.280 | idle |
-| transducer gain in transient, -10 dBm | at least 7 dB | 9.98 | 8.47 | 11.01 | function |
-| P1dB at tt, extracted (stretch, unmet) | at least 18 dBm | 17.27 |  |  | pout |
-| model P1dB less transistor P1dB, magnitude | at most 0.5 dB | 0.009 | 0.012 | 0.011 | model |
-| two-tone IM3 at 6 dB output back-off, on the model (stretch) | at most -30 dBc | -31.02 | -30.37 | -31.19 | model |
+| P1dB at 5.8 GHz | at least 15 dBm | 17.17 | 15.82 | 17.26 | pout |
+| S21 at 5.8 GHz | at least 7 dB | 10.14 | 8.00 | 11.91 | sparam |
+| drain efficiency at P1dB | at least 18 % | 26.80 | 23.24 | 26.56 | pout |
+| worst S11, 5.15 to 5.85 GHz | at most -8 dB | -19.26 | -16.87 | -18.29 | sparam |
+| least K, 0.5 to 20 GHz | above 1 | 1.500 | 1.500 | 1.517 | sparam |
+| largest delta, 0.5 to 20 GHz | below 1 | 0.875 | 0.874 | 0.877 | sparam |
+| lv Vgs at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.542 | 1.548 | pout |
+| lv Vgd at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.542 | 1.548 | pout |
+| lv Vds at P1dB + 3 dB, 85 C | at most 1.5 V |  | 1.084 | 1.324 | pout |
+| hv Vgs at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.573 | 1.549 | pout |
+| hv Vgd at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.806 | 1.911 | pout |
+| hv Vds at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.839 | 2.107 | pout |
+| quiescent power | at most 80 mW | 74.88 |  |  | idle |
+| quiescent power, worst of 30 mismatch samples | at most 80 mW | 79.07 |  |  | idle |
+| start-up, worst of -20 and 85 C | at most 2 us | 0.434 | 0.642 | 0.284 | idle |
+| transducer gain in transient, -10 dBm | at least 7 dB | 10.02 | 7.90 | 11.74 | function |
+| P1dB at tt, extracted (stretch, unmet) | at least 18 dBm | 17.17 |  |  | pout |
+| model P1dB less transistor P1dB, magnitude | at most 0.5 dB | 0.003 | 0.006 | 0.012 | model |
+| two-tone IM3 at 6 dB output back-off, on the model (stretch, unmet at slow) | at most -30 dBc | -31.73 | -29.56 | -34.88 | model |
 
 The rows of the project's own, from the same run:
 
 | Figure | Limit | Value | Bench |
 |---|---|---|---|
-| least K, 0.5 to 20 GHz, no bus coupling and 75 pH of ground (unmet) | above 1 | 0.877 (tt), 1.209 (slow), 0.531 (fast) | sparam |
-| largest delta, 0.5 to 20 GHz, no bus coupling and 75 pH of ground | below 1 | 0.885 (tt), 0.883 (slow), 0.887 (fast) | sparam |
-| lv Vgd at P1dB + 3 dB, tt and fast at -20 C | at most 1.6 V | 1.581 (tt), 1.539 (fast) | pout |
-| P1dB at fast, 85 C, 1.8 V | at least 15 dBm | 15.01 | pout |
-| drain efficiency at P1dB at fast, 85 C, 1.8 V | at least 18 % | 19.84 | pout |
-| S21 at slow, -20 C | at least 7 dB | 8.56 | sparam |
-| peak lv Vds asleep and while waking | at most 1.5 V | 0.779 (tt), 0.741 (slow), 0.766 (fast) | idle |
+| least K, 0.5 to 20 GHz, no bus coupling and 75 pH of ground | above 1 | 1.194 (tt), 1.200 (slow), 1.139 (fast) | sparam |
+| largest delta, 0.5 to 20 GHz, no bus coupling and 75 pH of ground | below 1 | 0.873 (tt), 0.871 (slow), 0.876 (fast) | sparam |
+| lv Vgd at P1dB + 3 dB, tt at 27 C and fast at -20 C | at most 1.6 V | 1.547 (tt), 1.349 (fast) | pout |
+| lv Vgs at P1dB + 3 dB, -20 C | at most 1.6 V | 1.467 (tt), 1.579 (slow), 1.362 (fast) | pout |
+| lv Vgd at P1dB + 3 dB, -20 C | at most 1.6 V | 1.467 (tt), 1.579 (slow), 1.349 (fast) | pout |
+| P1dB at fast, 85 C, 1.8 V | at least 15 dBm | 15.46 | pout |
+| drain efficiency at P1dB at fast, 85 C, 1.8 V | at least 18 % | 21.20 | pout |
+| S21 at slow, -20 C | at least 7 dB | 8.68 | sparam |
+| peak lv Vds asleep and while waking | at most 1.5 V | 0.780 (tt), 0.751 (slow), 0.753 (fast) | idle |
 | knee current at slow, 0.6 V across the stack (schematic cell) | at least 250 mA | 289.0 | dciv |
 | gain rise from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 2.05 | loadpull |
-| P1dB fall from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 1.71 | loadpull |
-| small-signal gain of the model, at -4 dBm | at least 7 dB | 10.04 (tt), 8.49 (slow), 11.05 (fast) | model_gain |
-| stack current of the drawn core alone (`signoff/pa_core.toml`) | 25 to 60 mA | 36.77 (tt), 34.90 (slow), 38.23 (fast) | core_idle |
+| P1dB fall from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 1.69 | loadpull |
+| small-signal gain of the model, at -4 dBm | at least 7 dB | 10.05 (tt), 7.96 (slow), 11.71 (fast) | model_gain |
+| stack current of the drawn core alone (`signoff/pa_core.toml`) | 25 to 60 mA | 38.36 (tt), 32.77 (slow), 45.78 (fast) | core_idle |
 
 The stress rows are judged at slow and at fast, both at 85 C, and by the project's rows at every corner
 at -20 C, with the drive at the first step at least 3 dB past the input P1dB; every device of the
@@ -85,14 +87,17 @@ that process, on the drawn core alone (`signoff/pa_core.toml`). The windows and 
 specification's ranges are in `doc/corners.rst`. Two crossings miss and are listed in
 `signoff/pending` with their windows: the P1dB at ss with bcs passives, 85 C, and the lv gate stress at
 ff with wcs passives, 85 C, where the resistor corner moves the stack current out of its window.
+The IM3 stretch row is missed at slow (-29.56 dBc), where the stack now carries 2.1 mA less than
+before the supply sense.
 
 The datasheet, `doc/datasheet.rst`, gives every row with the run that made it, the curves, the
 behavioural model's records, device stress, the quiescent point, area and the changes from the
 class-AB original.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints. On 8 cores `.ci/run` took 25 min 38 s on a clean clone (159 minutes
-of processor time), and `make typical` 12 minutes, most of it one pout run on the extracted core.
+`signoff/pending`, which CI prints. On 8 cores `.ci/run` took 34 min 19 s on a clean clone (200 minutes
+of processor time), over the 30 min aim and listed, and `make typical` 11 min 40 s, most of it one pout
+run on the extracted core.
 
 ## Layout
 
