@@ -55,14 +55,13 @@ def command(case):
     return words
 
 
-def run(case, kept=False):
+def run(case):
     log = ROOT / "build" / "crossings" / f"{case}.log"
     values = ROOT / "build" / "crossings" / case / "spec" / "values.csv"
-    if not (kept and values.is_file()):
-        log.parent.mkdir(parents=True, exist_ok=True)
-        values.unlink(missing_ok=True)
-        with open(log, "w") as stream:
-            subprocess.run(command(case), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    values.unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        subprocess.run(command(case), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     if not values.is_file():
         sys.exit(f"crossings: {case} wrote no values, see {log}")
     with open(values) as stream:
@@ -104,14 +103,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cases", nargs="*", default=list(CASES), help=", ".join(CASES))
     parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--kept", action="store_true",
-                        help="read the cases whose run folder holds values instead of running them again")
     args = parser.parse_args()
     unknown = [case for case in args.cases if case not in CASES]
     if unknown:
         parser.error(f"no crossing named {', '.join(unknown)}")
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = dict(zip(args.cases, pool.map(lambda case: run(case, args.kept), args.cases)))
+        results = dict(zip(args.cases, pool.map(run, args.cases)))
     write(results)
 
 
