@@ -96,7 +96,7 @@ class-AB original.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
 `signoff/pending`, which CI prints. On 8 cores `.ci/run` took 34 min 19 s on a clean clone (200 minutes
-of processor time), over the 30 min aim and listed, and `make typical` 11 min 40 s, most of it one pout
+of processor time; 35 min 58 s in a second run), over the 30 min aim and listed, and `make typical` 11 min 40 s, most of it one pout
 run on the extracted core.
 
 ## Layout
