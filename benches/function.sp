@@ -10,13 +10,15 @@ saupa whole amplifier from enable at -10 dBm
 .include cells/saupa.spice
 .include benches/package.spice
 
-.param f0=5.8g pin=-10 wake=10n rf=2u
+.param f0=5.8g pin=-10 wake=10n rf=2u mode_high=1
 
 * supplies, enable and load
 Vsupply supply 0 {vdd}
 Vbiasrail biasrail 0 {vbias}
 Venable enable 0 pwl(0 0 {wake} 0 {wake+1n} {vbias})
 Renable enable en 1k
+Vmode mode_source 0 {mode_high*vbias}
+Rmode mode_source mode 1k
 Rload load 0 50
 xpackage source rfin rfout load supply vdd biasrail vbias chipgnd package
 
@@ -24,7 +26,7 @@ xpackage source rfin rfout load supply vdd biasrail vbias chipgnd package
 Vdrive drive 0 sin(0 {sqrt(0.4*pwr(10, pin/10))} {f0} {rf})
 Rsource drive source 50
 
-xdut rfin rfout vdd vbias en chipgnd saupa
+xdut rfin rfout vdd vbias en mode chipgnd saupa
 
 .options method=gear reltol=1e-4
 .control

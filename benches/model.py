@@ -67,13 +67,15 @@ wrdata ac.txt v(load)
 .include {ROOT / 'cells' / 'saupa.spice'}
 .include {ROOT / 'benches' / 'package.spice'}
 
-.param f0={GHZ}
+.param f0={GHZ} mode_high=1
 
 * supplies, enable and load
 Vsupply supply 0 {{vdd}}
 Vbiasrail biasrail 0 {{vbias}}
 Venable enable 0 {{vbias}}
 Renable enable en 1k
+Vmode mode_source 0 {{mode_high*vbias}}
+Rmode mode_source mode 1k
 Rload load 0 50
 xpackage source rfin rfout load supply vdd biasrail vbias chipgnd package
 
@@ -85,7 +87,7 @@ Bdrive drive 0 v=sqrt(0.4*pwr(10, v(level)/10))*sin(2*pi*f0*time)
 Vsmall series drive dc 0 ac 1
 Rsource series source 50
 
-xdut rfin rfout vdd vbias en chipgnd saupa
+xdut rfin rfout vdd vbias en mode chipgnd saupa
 
 .options method=gear reltol=1e-4
 .control

@@ -10,19 +10,21 @@ saupa output power, efficiency and device stress at 5.8 GHz
 .include cells/saupa.spice
 .include benches/package.spice
 
-.param f0=5.8g
+.param f0=5.8g mode_high=1
 
 * supplies, enable and load
 Vsupply supply 0 {vdd}
 Vbiasrail biasrail 0 {vbias}
 Venable enable 0 {vbias}
 Renable enable en 1k
+Vmode mode_source 0 {mode_high*vbias}
+Rmode mode_source mode 1k
 Rload load 0 50
 xpackage source rfin rfout load supply vdd biasrail vbias chipgnd package
 
 * drive: available power in dBm, 4 dB steps, then 0.5 dB steps from 4.5 dBm, under the least input
-* P1dB of the corners and crossings, up to 16 dBm, 3 dB past the 11.4 dBm input P1dB at slow and -20 C
-* with a margin
+* P1dB of the corners and crossings, up to 20 dBm, 3 dB past the input P1dB of the deep class-AB runs
+* (mode_high=0), which lies higher; a class-AB run stops 3.5 dB past its own, near 12 dBm
 * each step is held 17 ns, 2.6 times the 6.5 ns of the gate feed, and its mean gate voltage over the
 * last 5 ns is within 1 mV of that of a 22 ns step
 Vlevel level 0 pwl(
@@ -30,11 +32,13 @@ Vlevel level 0 pwl(
 + 119n 6 119.2n 6.5 136n 6.5 136.2n 7 153n 7 153.2n 7.5 170n 7.5 170.2n 8 187n 8 187.2n 8.5 204n 8.5
 + 204.2n 9 221n 9 221.2n 9.5 238n 9.5 238.2n 10 255n 10 255.2n 10.5 272n 10.5 272.2n 11 289n 11
 + 289.2n 11.5 306n 11.5 306.2n 12 323n 12 323.2n 12.5 340n 12.5 340.2n 13 357n 13 357.2n 13.5 374n 13.5
-+ 374.2n 14 391n 14 391.2n 14.5 408n 14.5 408.2n 15 425n 15 425.2n 15.5 442n 15.5 442.2n 16 459n 16)
++ 374.2n 14 391n 14 391.2n 14.5 408n 14.5 408.2n 15 425n 15 425.2n 15.5 442n 15.5 442.2n 16 459n 16
++ 459.2n 16.5 476n 16.5 476.2n 17 493n 17 493.2n 17.5 510n 17.5 510.2n 18 527n 18
++ 527.2n 18.5 544n 18.5 544.2n 19 561n 19 561.2n 19.5 578n 19.5 578.2n 20 595n 20)
 Bdrive drive 0 v=sqrt(0.4*pwr(10, v(level)/10))*sin(2*pi*f0*time)
 Rsource drive source 50
 
-xdut rfin rfout vdd vbias en chipgnd saupa
+xdut rfin rfout vdd vbias en mode chipgnd saupa
 
 .options method=gear reltol=1e-4
 .control
@@ -55,12 +59,12 @@ save v(level) `python3 $post_script --saves`
 * delete all clears the breakpoint just met, which would stop the run again at once, and the saves
 * already in force stay
 let step = 17n
-let steps = 27
+let steps = 35
 let index = 1
 let first_gain = 0
 let last_drive = 100
 stop when time > 17n
-tran 2p 459n 0 4p
+tran 2p 595n 0 4p
 while index <= steps
   let window_end = index * step
   let window_start = window_end - 5n

@@ -10,18 +10,22 @@ saupa small-signal s-parameters from 0.5 to 20 GHz
 .include cells/saupa.spice
 .include benches/package.spice
 
+.param mode_high=1
+
 * supplies and enable
 Vsupply supply 0 {vdd}
 Vbiasrail biasrail 0 {vbias}
 Venable enable 0 {vbias}
 Renable enable en 1k
+Vmode mode_source 0 {mode_high*vbias}
+Rmode mode_source mode 1k
 
 * 50 ohm ports behind the rf bonds
 Vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 xpackage port1 rfin rfout port2 supply vdd biasrail vbias chipgnd package
 
-xdut rfin rfout vdd vbias en chipgnd saupa
+xdut rfin rfout vdd vbias en mode chipgnd saupa
 
 .control
 set num_threads=1

@@ -1,10 +1,16 @@
-.subckt bias_gen VDD VBIAS EN VG VCG VSS
+.subckt bias_gen VDD VBIAS EN MODE VG VCG VSS
 
 * enable buffers
 XMinvp1 en_bar EN VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 XMinvn1 en_bar EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMinvp2 en_buf en_bar VBIAS VBIAS sg13_lv_pmos w=2u l=0.13u
 XMinvn2 en_buf en_bar VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* mode buffers
+XMmodep1 mode_bar MODE VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
+XMmoden1 mode_bar MODE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMmodep2 mode_buf mode_bar VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
+XMmoden2 mode_buf mode_bar VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * constant-gm reference
 * large pairs, because reference mismatch moves the stack current one for one
@@ -57,9 +63,28 @@ XMpsupplyoff psupply en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 * fast, 85 C and 1.8 V, where the compression sets the ceiling, to 51 mA at 2.0 V, where the lv gate
 * sets the floor, and the threshold share keeps 28 mA at slow, -20 C; a larger supply share would
 * starve slow, 85 C and a larger resistor share would spread the passive corners further
-XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=72u l=1u ng=18
-XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=187.2u l=1u ng=24
-XMsupplymirror VG psupply VBIAS VBIAS sg13_lv_pmos w=96u l=1u ng=12
+* each feed is a mirror of its reference's unit fingers, and MODE low cuts the same share of every feed,
+* so the deep class-AB current keeps the class-AB current's trend over process, supply and temperature
+XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=36u l=1u ng=9
+XMmirrormode VG pgate_mode VBIAS VBIAS sg13_lv_pmos w=36u l=1u ng=9
+XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=96u l=1u ng=12
+XMvtmirrormode VG pvt_mode VBIAS VBIAS sg13_lv_pmos w=88u l=1u ng=11
+XMsupplymirror VG psupply VBIAS VBIAS sg13_lv_pmos w=48u l=1u ng=6
+XMsupplymirrormode VG psupply_mode VBIAS VBIAS sg13_lv_pmos w=48u l=1u ng=6
+
+* mode switches
+* the cut fingers' gates are switched, not their drains, so they carry no current through a switch and
+* match the kept fingers exactly in MODE high
+XMmirrorpassn pgate mode_buf pgate_mode VSS sg13_lv_nmos w=1u l=0.13u
+XMmirrorpassp pgate mode_bar pgate_mode VBIAS sg13_lv_pmos w=1u l=0.13u
+XMmirrormodeoff pgate_mode mode_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
+XMvtpassn pvt mode_buf pvt_mode VSS sg13_lv_nmos w=1u l=0.13u
+XMvtpassp pvt mode_bar pvt_mode VBIAS sg13_lv_pmos w=1u l=0.13u
+XMvtmodeoff pvt_mode mode_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
+XMsupplypassn psupply mode_buf psupply_mode VSS sg13_lv_nmos w=1u l=0.13u
+XMsupplypassp psupply mode_bar psupply_mode VBIAS sg13_lv_pmos w=1u l=0.13u
+XMsupplymodeoff psupply_mode mode_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
+
 XMreplica VG VG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=12
 XCvg VG VSS cap_cmim w=50u l=50u
 XMvgoff VG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u

@@ -1,5 +1,5 @@
-.subckt pa_core RFG DRN VDD VBIAS EN VSS
-Xbias VDD VBIAS EN VG VCG VSS bias_gen
+.subckt pa_core RFG DRN VDD VBIAS EN MODE VSS
+Xbias VDD VBIAS EN MODE VG VCG VSS bias_gen
 Xcell RFG DRN VCG VSS power_cell
 
 * gate feed

@@ -389,7 +389,7 @@ stack(core, M4, TM1, jogs["VSS"][0] - 1.0, -0.5, jogs["VSS"][0] + 1.0, 1.5)
 box(core, TM1, jogs["VSS"][0] - 1.0, VSS_TM1[0], WEST, VSS_TM1[1])
 
 # ports, and the inner nets that benches probe
-for net in ("VDD", "VBIAS", "EN"):
+for net in ("VDD", "VBIAS", "EN", "MODE"):
     pin = pin_box[net]
     box(core, M3, pin.left, pin.bottom, pin.right, pin.top)
     label(core, M3, net, pin.center().x, pin.center().y)
