@@ -1,4 +1,4 @@
-saupa idle bench with rail ramps, enable edges and power-down
+saupa idle bench with rail ramps, enable edges, power-down and MODE edges
 
 .include cells/pa_unit.spice
 .include cells/power_cell.spice
@@ -12,24 +12,27 @@ saupa idle bench with rail ramps, enable edges and power-down
 
 .options method=gear reltol=1e-4
 
-* supplies and enable
-Vvdd vdd_source 0 PWL(0 0 1u {vdd} 12.5u {vdd} 13u 0 14u 0 15u {vdd} 21u {vdd})
-Vvbias vbias_source 0 PWL(0 0 1u {vbias} 12.5u {vbias} 13u 0 16u 0 17u {vbias} 21u {vbias})
-Ven en_source 0 PWL(0 0 1u {vbias} 5u {vbias} 5.001u 0 9u 0 9.001u {vbias} 12u {vbias} 12.001u 0 18u 0 18.001u {vbias} 21u {vbias})
+* supplies, enable and mode
+* MODE follows the bias rail, as a 1.2 V CMOS input does, and falls at 21 us and rises at 25 us
+Vvdd vdd_source 0 PWL(0 0 1u {vdd} 12.5u {vdd} 13u 0 14u 0 15u {vdd} 29u {vdd})
+Vvbias vbias_source 0 PWL(0 0 1u {vbias} 12.5u {vbias} 13u 0 16u 0 17u {vbias} 29u {vbias})
+Ven en_source 0 PWL(0 0 1u {vbias} 5u {vbias} 5.001u 0 9u 0 9.001u {vbias} 12u {vbias} 12.001u 0 18u 0 18.001u {vbias} 29u {vbias})
 Ren en_source en 1k
+Vmode mode_source 0 PWL(0 0 1u {vbias} 12.5u {vbias} 13u 0 16u 0 17u {vbias} 21u {vbias} 21.001u 0 25u 0 25.001u {vbias} 29u {vbias})
+Rmode mode_source mode 1k
 
 * terminations
 Rsource rfin_bond 0 50
 Rload rfout_bond 0 50
 xpackage rfin_bond rfin rfout rfout_bond vdd_source vdd vbias_source vbias chipgnd package
 
-xdut rfin rfout vdd vbias en chipgnd saupa
+xdut rfin rfout vdd vbias en mode chipgnd saupa
 
 .control
 set num_threads=1
 save l.xdut.xoutput.lchoke#branch i(vvdd) i(vvbias) v(vdd_source) v(vbias_source) v(chipgnd)
 save v(xdut.xcore.xcell.x1.mid) v(xdut.xcore.xcell.x10.mid) v(xdut.xcore.xcell.x20.mid) v(xdut.xcore.vg) v(xdut.xcore.vcg)
-tran 2n 21u 0 5n
+tran 2n 29u 0 5n
 
 * the stack current is the choke's
 let istack = l.xdut.xoutput.lchoke#branch
@@ -55,6 +58,10 @@ let at_12u = 6000
 let at_18u = 9000
 let at_20p5u = 10250
 let at_21u = 10500
+let at_24p5u = 12250
+let at_25u = 12500
+let at_28p5u = 14250
+let at_29u = 14500
 
 * quiescent point
 let pq_mw = mean(psupply[at_4p5u, at_5u])*1e3
@@ -71,6 +78,14 @@ echo "ibias_vdd_ua = $&ibias_vdd_ua"
 echo "vg_v = $&vg_v"
 echo "vcg_v = $&vcg_v"
 echo "vmid_v = $&vmid_v"
+
+* MODE low
+let pq_low_mw = mean(psupply[at_24p5u, at_25u])*1e3
+let istack_low_ma = mean(istack[at_24p5u, at_25u])*1e3
+let vg_low_v = mean(vg[at_24p5u, at_25u])
+echo "pq_low_mw = $&pq_low_mw"
+echo "istack_low_ma = $&istack_low_ma"
+echo "vg_low_v = $&vg_low_v"
 
 * settling within 5 % after each start
 let final_ramp = mean(istack[at_4p5u, at_5u])
@@ -135,7 +150,22 @@ let waking_peak = (waking_ramp + waking_wake + abs(waking_ramp - waking_wake))/2
 let waking_peak = (waking_peak + waking_vdd_first + abs(waking_peak - waking_vdd_first))/2
 echo "lv_vds_asleep_v = $&sleep_peak"
 echo "lv_vds_waking_v = $&waking_peak"
+
+* settling within 5 % after each MODE edge
+let final_mode_low = mean(istack[at_24p5u, at_25u])
+let final_mode_high = mean(istack[at_28p5u, at_29u])
+let outside_mode_low = (abs(istack - final_mode_low) gt 0.05*final_mode_low)*time
+let outside_mode_high = (abs(istack - final_mode_high) gt 0.05*final_mode_high)*time
+let mode_fall_us = (vecmax(outside_mode_low[at_21u, at_25u]) - 21u)*1e6
+let mode_rise_us = (vecmax(outside_mode_high[at_25u, at_29u]) - 25u)*1e6
+echo "mode_fall_us = $&mode_fall_us"
+echo "mode_rise_us = $&mode_rise_us"
+
+* from each MODE edge until the next
+let mode_peak = vecmax(mid_peak[at_21u, at_29u])
+echo "lv_vds_mode_v = $&mode_peak"
 let lv_vds_sleep_peak_v = (sleep_peak + waking_peak + abs(sleep_peak - waking_peak))/2
+let lv_vds_sleep_peak_v = (lv_vds_sleep_peak_v + mode_peak + abs(lv_vds_sleep_peak_v - mode_peak))/2
 echo "lv_vds_sleep_peak_v = $&lv_vds_sleep_peak_v"
 .endc
 .end
