@@ -11,7 +11,7 @@ TEMP_slow := 85
 TEMP_fast := -20
 CORNERS := tt slow fast
 
-.PHONY: setup typical test pytest signoff loadpull crossings layout model records curves datasheet touchstone
+.PHONY: setup typical test pytest signoff loadpull crossings mode_low layout model records curves datasheet touchstone
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy scikit-rf matplotlib pillow pytest
@@ -45,6 +45,11 @@ loadpull: setup layout
 crossings: setup layout
 	$(PYTHON) benches/crossings.py --jobs 7
 
+# the single stage in MODE low at the six points that set its share, outside ci; writes the table of
+# doc/corners.rst
+mode_low: setup layout
+	$(PYTHON) benches/mode_low.py --jobs 6
+
 # the drawn core, its wire loads and picture, and the netlist that benches simulate; a layout that does
 # not match its schematic leaves no netlist, so signoff run reports the mismatch rather than the build; the
 # kit's pcells write a preprocessed module to the temp folder under a fixed name, so each tree draws with a
@@ -58,8 +63,7 @@ layout:
 		$(PYTHON) layout/merge_fingers.py build/layout/magic/pa_core.spice build/layout/pa_core.spice \
 			--probe xcell.x1.mid xcell.x10.mid xcell.x20.mid; fi
 
-# the model bench at each corner's own temperature and supply, the three side by side, each on one core and
-# on a second while one sits idle
+# the model bench at each corner's own temperature and supply, the three side by side, each on two cores
 model: setup layout
 	rm -rf $(foreach corner,$(CORNERS),build/model/$(corner))
 	mkdir -p build/model

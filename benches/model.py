@@ -2,7 +2,7 @@ import argparse
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor, wait
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,9 +23,6 @@ BACKOFF_DB = 6.0
 # a third of the planned 32 mA stack current means the bias generator never started
 STARTED_MA = 11.0
 EXTRACTED = "pa_core, extracted by the project"
-# the fine run starts beside the table run only once this many cores sit idle over a sample
-IDLE_CORES = 1.5
-SAMPLE_S = 10.0
 
 # drive steps, available power at the source in dBm
 TABLE_DBM = [-10, -6, -3, 0] + list(range(2, 17))
@@ -226,41 +223,13 @@ def short_sweep():
     return [lambda: print_steps("table run", run["steps"], amplifier.table.phase_deg[1:])], figures
 
 
-def idle_cores(first, second, cores):
-    """Cores left idle between two readings of the cpu line of /proc/stat."""
-    def counts(line):
-        words = line.split()
-        if len(words) < 6 or words[0] != "cpu" or not all(word.isdigit() for word in words[1:]):
-            raise MeasurementError(f"not the cpu line of /proc/stat: {line[:60]!r}")
-        return [int(word) for word in words[1:]]
-
-    before, after = counts(first), counts(second)
-    total = sum(after) - sum(before)
-    if total <= 0:
-        return 0.0
-    return cores * (after[3] + after[4] - before[3] - before[4]) / total
-
-
-def wait_for_idle_core(job):
-    stat = Path("/proc/stat")
-    while not job.done():
-        first = stat.read_text().split("\n", 1)[0]
-        wait([job], timeout=SAMPLE_S)
-        if idle_cores(first, stat.read_text().split("\n", 1)[0], os.cpu_count()) >= IDLE_CORES:
-            return
-
-
 def full_sweep():
     check_netlist()
-    # signoff counts a command bench as one job on one core, so the fine run waits for the end of the
-    # table run, or for a core that sits idle, as one does once the last pout runs are alone
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # the two runs side by side, so the bench takes two cores where signoff counts one
+    with ThreadPoolExecutor(max_workers=2) as pool:
         table_job = pool.submit(simulate, "table", TABLE_DBM, True)
-        wait_for_idle_core(table_job)
-        if table_job.done():
-            table_job.result()
-        fine = simulate("fine", FINE_DBM, False)
-        run = table_job.result()
+        fine_job = pool.submit(simulate, "fine", FINE_DBM, False)
+        run, fine = table_job.result(), fine_job.result()
 
     amplifier = build_table(run, "full")
     table = amplifier.table
