@@ -23,8 +23,10 @@ IDLE_RUNS = [("tt", "27 C", "tt"), ("tt", "-20 C", "tt_temp_-20"), ("tt", "85 C"
              ("slow", "85 C", "slow"), ("slow", "-20 C", "slow_temp_-20"), ("fast", "-20 C", "fast"),
              ("fast", "85 C", "fast_temp_85")]
 IDLE = [("istack_ma", "Stack current (mA)", "{:.1f}"), ("ivbias_ma", "Bias rail current (mA)", "{:.2f}"),
-        ("pq_mw", "Quiescent power (mW)", "{:.1f}"), ("ipd_ua", "Power-down current (uA)", "{:.2f}"),
-        ("wake_us", "Wake-up from EN (us)", "{:.2f}")]
+        ("pq_mw", "Quiescent power (mW)", "{:.1f}"), ("istack_low_ma", "Stack current, MODE low (mA)", "{:.1f}"),
+        ("pq_low_mw", "Quiescent power, MODE low (mW)", "{:.1f}"), ("ipd_ua", "Power-down current (uA)", "{:.2f}"),
+        ("wake_us", "Wake-up from EN (us)", "{:.2f}"), ("mode_fall_us", "Settling after MODE falls (us)", "{:.2f}"),
+        ("mode_rise_us", "Settling after MODE rises (us)", "{:.2f}")]
 
 
 def fail(message):

@@ -8,7 +8,7 @@ from saupa.measure import MeasurementError
 from saupa.runs import case_folder, log_figures
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "benches/crossings.toml"
+CONFIG = "benches/mode_low.toml"
 DOC = ROOT / "doc" / "corners.rst"
 LIMIT_V = {"lv_vgs_peak_v": 1.6, "lv_vgd_peak_v": 1.6, "lv_vds_peak_v": 1.5,
            "hv_vgs_peak_v": 3.0, "hv_vgd_peak_v": 3.0, "hv_vds_peak_v": 3.0}
