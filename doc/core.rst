@@ -34,11 +34,67 @@ The four branches of the cascode-gate bypass sit against the hv gate bus, one be
 Each branch is two 63.64 um capacitors (rule MIM.g allows at most 5625 um2 a device) over its series
 rppd, drawn as four parallel parts.
 
-The bias generator is drawn from its netlist by ``layout/bias_gen.py``. PMOS devices of each well sit
-above a channel of Metal3 tracks, one a net, and NMOS devices below it, with resistors in the shorter
-row and the MIM capacitors over the rows. Vertical straps join each terminal to its net's track, so the
-drawing follows any change of the circuit. A straight rppd longer than 20 um is drawn as 20 um segments
-in series.
+Bias generator
+--------------
+
+The bias generator, 109.6 um by 146.3 um, sits west of the row with its VG pin level with the VG line,
+and VCG and VSS reach their buses through Metal4 jogs. It is drawn by ``layout/bias_gen.py``, which
+types in the place, size and finger nets of every device but the replica. Devices stand in rows, each
+with its gate tracks above and its strip tracks and body tie below. Every gate finger is contacted above
+its active area and every source and drain strip is taken below it, on Metal1, to a Metal2 track of its
+net. A strip on the body net runs on to the tie. The tracks run east to a channel of Metal3 spines, one
+for each net, and the four MIM capacitors lie over the rows.
+
+==============  ==========================================================================================
+Row             Devices, west to east
+==============  ==========================================================================================
+upper PMOS      threshold-reference switches, threshold-reference group, supply-sense group, supply-sense
+                switches
+lower PMOS      constant-gm switches, constant-gm group, enable and mode buffers, rail switches, XMpullup
+first NMOS      XMref1 and XMref2, XMvt1, XMvtstart, XMsense, XMstart, XMkickoff, enable and mode buffers
+second NMOS     XMref1 and XMref2, XMvt2, XMsink, XMclampptat and XMclampvt, XMngateoff and
+                XMfollowoff, XMsupplyon, XMvgoff
+thick NMOS      XMdivideron, XMsupply, XMsinkcasc, XMclamp, XMvcgoff
+thick PMOS      XMpmaster, XMpout, in a well of their own on VDD
+resistors       XRtop and XRbottom, XRclamp and XRvcgpull, XRref, XRvt
+==============  ==========================================================================================
+
+The three PMOS groups that feed the replica set the stack current one for one. Each group is one
+diffusion of unit fingers, 1 um long, with a dummy finger at each end, and sits in the VBIAS well. Two
+fingers share each drain. The pairs of the reference devices lie mirrored about the middle of the
+feed's pairs, and the feed's kept and cut fingers alternate, so every device of a group has its
+centroid within about one finger of the middle. The kept and cut finger counts are constants at the
+top of the script, from which the patterns follow, and they must be changed together with
+``cells/bias_gen.spice``. A feed with an odd number of fingers leaves one finger whose drain ends the
+diffusion, and the dummy at that end is then tied to VG.
+
+=====================  ======  =================================================================
+Group                  Finger  Pattern, west to east
+=====================  ======  =================================================================
+constant-gm            4 um    d K C K C R R O O K C K C K C C K C K O O R R C K C K d
+threshold reference    8 um    d K C K C R R O O K C K C K C K C K C K C K C O O R R K C K C K d
+supply sense           8 um    d K C R R K C K C C K C K R R C K d
+=====================  ======  =================================================================
+
+Here d is a dummy, R the diode-connected reference (XMref3, XMvt3, XMsupplydiode), O the other
+reference (XMref4, XMvt4), K a kept feed finger on the group's gate net and C a cut one on its _mode net.
+The switches of a group sit at its outer end. The PMOS pass gate and the pull-up of the _mode net
+(XM*passp, XM*modeoff) share a diffusion inside the well, and the NMOS pass gate (XM*passn) sits just
+outside the well with a substrate tie of its own.
+
+XMref1 and XMref2 are drawn as islands of two 4 um fingers around a drain, five islands a row in the
+order XMref2, XMref2, XMref1, XMref2, XMref2, in two rows one above the other, so both devices have their
+centroid at the middle of the pattern. Their sources differ, so no two islands share diffusion, and
+each finger has a diffusion edge on one side and the shared drain on the other.
+
+The rppd resistors are straight segments of about 20 um in series, which LVS merges back into one.
+XRtop and XRbottom form one meander with the tap at their joint, and so do XRclamp and XRvcgpull with
+VCG. XRvbias lies along the top under the decoupling pair, and its head rises through a via stack to
+their bottom plates. The PCell's top plate sits 0.36 to 0.57 um inside its MIM, depending on the size,
+so the TopMetal1 straps that lead the top plates out reach 1.5 um into the plates.
+
+The mismatch samples of the benches draw each device as a whole, so they do not show what the
+interdigitation buys against gradients.
 
 .. core results begin
 

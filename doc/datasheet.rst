@@ -285,7 +285,7 @@ Area
 =====================================  ==============  =============================================
 Part                                   Area            Source
 =====================================  ==============  =============================================
-pa_core (power cell, bias, bypass)     117,603 um2     drawn, 608.9 um by 193.1 um (layout script)
+pa_core (power cell, bias, bypass)     78,522 um2      drawn, 433.6 um by 181.1 um (layout script)
 MIM capacitors of the matching         0.074 mm2       sum of the cap_cmim devices of in_match and
 networks                                               out_match
 five coils (0.1, 0.30, 0.42, 0.876,    about 0.31 mm2  estimate, 250 um by 250 um a coil with its

@@ -515,3 +515,13 @@ listed in ``signoff/pending``. With a fixed plan for the model bench, both runs 
 spec check would end with the last pout run, by an estimate from this run's folders about 5 minutes
 sooner.
 
+
+Odd feed against the dummies of a mirror group
+----------------------------------------------
+
+The threshold reference's group holds 31 unit fingers besides its dummies: 8 of XMvt3 and XMvt4, 12 kept
+and 11 cut feed fingers. Fingers that share a drain come in pairs, so an odd count ends the diffusion
+with a drain strip on VG. A dummy on VBIAS beside it would be a PMOS from VG to VBIAS, which LVS keeps,
+because it drops a dummy only when gate, source and drain are on one net. ``layout/bias_gen.py`` ties
+the dummy at that end to VG in gate and both strips whenever a group's feed count is odd. It draws no
+current and still gives the last feed finger the same surroundings as the others.

@@ -369,20 +369,19 @@ for branch in range(BRANCHES):
     stack(core, M2, TM2, riser[0], parts_y[-1] - 1.0, riser[1], parts_y[0] + part_south.top)
     box(core, TM2, sum(riser) / 2 - 10.0, parts_y[-1] - 1.0, sum(riser) / 2 + 10.0, VSS_TM2[1])
 
-# bias generator beside the row, its Metal3 pins joined through vertical Metal4 jogs
-bias, pins = bias_gen.draw(layout, "cells/bias_gen.spice", ("XMreplica",), side="right")
+# bias generator beside the row, its VG pin level with the VG line, VCG and VSS joined through vertical Metal4 jogs
+bias, pins = bias_gen.draw(layout)
 bias_x = WEST - 10.0 - bias.dbbox().right
-bias_y = VG_LINE[1] + 1.5 - min(pin.bottom for _, pin in pins.values())
+bias_y = sum(VG_LINE) / 2 - pins["VG"][1].center().y
 place(core, bias, bias_x, bias_y)
 pin_box = {net: pin.moved(pya.DVector(bias_x, bias_y)) for net, (_, pin) in pins.items()}
-jogs = {"VG": (WEST - 9.0, sum(VG_LINE) / 2), "VCG": (WEST - 7.5, sum(VCG_BUS) / 2), "VSS": (WEST - 5.0, 0.5)}
+jogs = {"VCG": (WEST - 7.5, sum(VCG_BUS) / 2), "VSS": (WEST - 5.0, 0.5)}
 for net, (x, y) in jogs.items():
     pin = pin_box[net]
     box(core, M3, pin.left, pin.bottom, x + 0.5, pin.top)
     stack(core, M3, M4, x - 0.5, pin.bottom, x + 0.5, pin.top)
     box(core, M4, x - 0.3, y, x + 0.3, pin.center().y)
-box(core, M3, jogs["VG"][0] - 0.5, VG_LINE[0], WEST, VG_LINE[1])
-stack(core, M3, M4, jogs["VG"][0] - 0.5, VG_LINE[0] - 0.2, jogs["VG"][0] + 0.5, VG_LINE[1] + 0.2)
+box(core, M3, pin_box["VG"].left, VG_LINE[0], WEST, VG_LINE[1])
 box(core, M3, jogs["VCG"][0] - 0.5, VCG_BUS[0], WEST, VCG_BUS[1])
 stack(core, M3, M4, jogs["VCG"][0] - 0.5, VCG_BUS[0], jogs["VCG"][0] + 0.5, VCG_BUS[1])
 stack(core, M4, TM1, jogs["VSS"][0] - 1.0, -0.5, jogs["VSS"][0] + 1.0, 1.5)

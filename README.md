@@ -102,7 +102,7 @@ run on the extracted core.
 ## Layout
 
 The drawn core (``doc/core.rst``) holds the power cell, the bias generator, the gate feed and the
-cascode-gate bypass in 608.9 um by 193.1 um (117,603 um2, from the layout script). Each of the three
+cascode-gate bypass in 433.6 um by 181.1 um (78,522 um2, from the layout script). Each of the three
 stacked parts of every hv device has its own contacted gate strap, so no gate current crosses the poly
 of another part; the resistance that the capacitance-only extraction does not see is estimated there. It passes the kit's
 DRC, matches its schematic in LVS and is extracted by `signoff run signoff/pa_core.toml`. The matching
