@@ -42,21 +42,24 @@ ROWS = [
 ]
 
 
-def command(case):
+def commands(case):
+    """The pout run in MODE low, and the idle run, which steps MODE itself."""
     _, corner, temp, vdd = CASES[case]
-    return ["signoff", "sim", CONFIG, "pout", "idle", "--corner", corner, "--at", "mode_high=0",
-            "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--samples", "0", "--out", f"build/mode_low/{case}", "-j", "1"]
+    common = ["--corner", corner, "--at", f"temp={temp}", "--at", f"vdd={vdd}", "--samples", "0", "-j", "1"]
+    return {"pout": ["signoff", "sim", CONFIG, "pout", "--at", "mode_high=0", *common, "--out", f"build/mode_low/{case}/pout"],
+            "idle": ["signoff", "sim", CONFIG, "idle", *common, "--out", f"build/mode_low/{case}/idle"]}
 
 
 def run(case):
     log = ROOT / "build" / "mode_low" / f"{case}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as stream:
-        subprocess.run(command(case), cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        for words in commands(case).values():
+            subprocess.run(words, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
     out = ROOT / "build" / "mode_low" / case
     try:
-        figures = {"idle": log_figures(case_folder(out, "idle") / "run.log"),
-                   "pout": log_figures(case_folder(out, "pout") / "post.log")}
+        figures = {"idle": log_figures(case_folder(out / "idle", "idle") / "run.log"),
+                   "pout": log_figures(case_folder(out / "pout", "pout") / "post.log")}
         figures["idle"]["share_pct"] = 100 * figures["idle"]["istack_low_ma"] / figures["idle"]["istack_ma"]
         return {name: figures[bench][name] for name, bench, _, _, _ in ROWS}
     except (MeasurementError, KeyError) as error:
@@ -86,8 +89,9 @@ def write(results):
         cells = [f"{label} ({unit})".ljust(width)]
         cells += [form.format(results[case][name]).ljust(size) for case, size in zip(cases, columns)]
         lines.append("   " + "  ".join(cells).rstrip())
-    lines += [rule, "", "Each column is one command:", ""]
-    lines += [f"- {CASES[case][0]}: ``{' '.join(command(case))}``" for case in cases]
+    lines += [rule, "", "Each column is two commands:", ""]
+    for case in cases:
+        lines += [f"- {CASES[case][0]}: ``{' '.join(words)}``" for words in commands(case).values()]
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
     DOC.write_text(head + begin + "\n" + "\n".join(lines) + "\n\n" + end + tail)
