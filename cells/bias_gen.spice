@@ -64,13 +64,19 @@ XMpsupplyoff psupply en_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 * sets the floor, and the threshold share keeps 28 mA at slow, -20 C; a larger supply share would
 * starve slow, 85 C and a larger resistor share would spread the passive corners further
 * each feed is a mirror of its reference's unit fingers, and MODE low cuts the same share of every feed,
-* so the deep class-AB current keeps the class-AB current's trend over process, supply and temperature
+* so the deep class-AB current keeps the class-AB current's trend over process, supply and temperature;
+* the single stage's lv gate holds no cut at all when driven 3 dB past its own P1dB, so the cut of 56 %
+* of the current is the two-stage amplifier's to set, by finger count
 XMmirror VG pgate VBIAS VBIAS sg13_lv_pmos w=36u l=1u ng=9
 XMmirrormode VG pgate_mode VBIAS VBIAS sg13_lv_pmos w=36u l=1u ng=9
 XMvtmirror VG pvt VBIAS VBIAS sg13_lv_pmos w=96u l=1u ng=12
 XMvtmirrormode VG pvt_mode VBIAS VBIAS sg13_lv_pmos w=88u l=1u ng=11
 XMsupplymirror VG psupply VBIAS VBIAS sg13_lv_pmos w=48u l=1u ng=6
 XMsupplymirrormode VG psupply_mode VBIAS VBIAS sg13_lv_pmos w=48u l=1u ng=6
+
+XMreplica VG VG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=12
+XCvg VG VSS cap_cmim w=50u l=50u
+XMvgoff VG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * mode switches
 * the cut fingers' gates are switched, not their drains, so they carry no current through a switch and
@@ -84,10 +90,6 @@ XMvtmodeoff pvt_mode mode_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
 XMsupplypassn psupply mode_buf psupply_mode VSS sg13_lv_nmos w=1u l=0.13u
 XMsupplypassp psupply mode_bar psupply_mode VBIAS sg13_lv_pmos w=1u l=0.13u
 XMsupplymodeoff psupply_mode mode_buf VBIAS VBIAS sg13_lv_pmos w=1u l=0.13u
-
-XMreplica VG VG VSS VSS sg13_lv_nmos w=30u l=0.13u ng=12
-XCvg VG VSS cap_cmim w=50u l=50u
-XMvgoff VG en_bar VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * cascode gate
 * about 0.3 mA charges the 48 pF bypass in 0.3 us; the source follows the constant-gm reference, so VCG

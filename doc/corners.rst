@@ -115,9 +115,70 @@ stack_ff_cold        ff, -20 C, 2.0 V  from 38.0    ff with wcs passives: 1.454 
 
 The windows are met at every corner of ``signoff/pa_core.toml`` but ff with wcs passives at 85 C and
 ss with bcs passives at 85 C, which are listed in ``signoff/pending`` with the crossings they stand
-for. At ss with bcs passives the stack carries 38.55 mA, over the 37.5 mA ceiling, and the P1dB is 14.93
-dBm. At ff with wcs passives it carries 42.60 mA at 2.0 V and 37.41 mA at 1.8 V, under both floors, and
-lv Vgs and Vgd reach 1.654 V and 1.609 V. The supply sense opened the corridor at ff, which the fast
-corner now meets on both sides (51.05 mA at 2.0 V, 45.10 mA at 1.8 V), but the resistor corner still
+for. At ss with bcs passives the stack carries 38.19 mA, over the 37.5 mA ceiling, and at ff with wcs
+passives 42.35 mA at 2.0 V and 37.16 mA at 1.8 V, under both floors; the crossings above give 14.93 dBm
+there and 1.654 V and 1.609 V of lv Vgs and Vgd. The supply sense opened the corridor at ff, which the
+fast corner meets on both sides (50.72 mA at 2.0 V, 44.77 mA at 1.8 V), but the resistor corner still
 moves each process's current by more than its window is wide. Three attempts at the bias are recorded
 in doc/failures.rst (Stack current corridor).
+
+The edges and the crossings above were run before the threshold reference's feed was redrawn in unit
+fingers, from 24 fingers of 7.8 um to 23 of 8 um, which lowers the stack current by about 0.9 %. The
+stack currents of the paragraph above are those of the drawn core now (core_idle at each corner of
+``signoff/pa_core.toml``).
+
+MODE low
+--------
+
+MODE low cuts the same share of each of the three replica feeds, so the deep class-AB current keeps the
+class-AB current's trend over process, supply and temperature. ``make mode_low`` runs pout in MODE
+low (``mode_high=0``) and the idle bench, which steps MODE itself, at the six points below through
+``benches/mode_low.toml``, which gives the longer MODE-low pout runs three times the time-out. The
+stress is taken as for the class-AB rows, at the first step at least 3 dB past the input P1dB, whose
+gain is 1 dB under that of the -4 dBm step. Every figure is from the extracted core with the matching
+networks on the schematic.
+
+.. mode low begin
+
+.. table:: MODE low, written by ``benches/mode_low.py`` (``make mode_low``)
+
+   ==============================  ===============  =================  ==================  =================  ==================  ==============================
+   Figure                          tt, 27 C, 1.9 V  slow, 85 C, 1.8 V  slow, -20 C, 1.8 V  fast, 85 C, 2.0 V  fast, -20 C, 2.0 V  ff, wcs passives, -20 C, 2.0 V
+   ==============================  ===============  =================  ==================  =================  ==================  ==============================
+   stack current, MODE high (mA)   37.98            32.43              27.65               50.64              45.36               38.68
+   stack current, MODE low (mA)    21.22            18.22              15.09               28.83              24.98               21.26
+   MODE-low share (%)              55.9             56.2               54.6                56.9               55.1                55.0
+   quiescent power, MODE low (mW)  41.9             33.8               28.2                59.9               52.0                44.2
+   small-signal gain, -4 dBm (dB)  6.78             4.56               5.32                7.86               8.55                7.24
+   P1dB (dBm)                      18.61            17.25              17.74               18.33              18.94               19.05
+   input P1dB (dBm)                12.83            13.70              13.42               11.47              11.39               12.81
+   drain efficiency at P1dB (%)    30.7             26.9               30.7                26.8               31.6                32.9
+   lv Vgs, P1dB + 3 dB (V)         2.379            2.470              2.235               2.305              2.128               2.275
+   lv Vgd, P1dB + 3 dB (V)         2.379            2.471              2.235               2.306              2.128               2.275
+   lv Vds, P1dB + 3 dB (V)         1.218            1.097              1.099               1.343              1.339               1.339
+   hv Vgs, P1dB + 3 dB (V)         1.567            1.601              1.490               1.601              1.723               1.884
+   hv Vgd, P1dB + 3 dB (V)         1.825            1.831              1.684               1.935              1.739               1.884
+   hv Vds, P1dB + 3 dB (V)         2.171            1.939              2.138               2.346              2.442               2.460
+   ==============================  ===============  =================  ==================  =================  ==================  ==============================
+
+Each column is two commands:
+
+- tt, 27 C, 1.9 V: ``signoff sim benches/mode_low.toml pout --at mode_high=0 --corner tt --at temp=27 --at vdd=1.9 --samples 0 -j 1 --out build/mode_low/tt/pout``
+- tt, 27 C, 1.9 V: ``signoff sim benches/mode_low.toml idle --corner tt --at temp=27 --at vdd=1.9 --samples 0 -j 1 --out build/mode_low/tt/idle``
+- slow, 85 C, 1.8 V: ``signoff sim benches/mode_low.toml pout --at mode_high=0 --corner slow --at temp=85 --at vdd=1.8 --samples 0 -j 1 --out build/mode_low/slow_hot/pout``
+- slow, 85 C, 1.8 V: ``signoff sim benches/mode_low.toml idle --corner slow --at temp=85 --at vdd=1.8 --samples 0 -j 1 --out build/mode_low/slow_hot/idle``
+- slow, -20 C, 1.8 V: ``signoff sim benches/mode_low.toml pout --at mode_high=0 --corner slow --at temp=-20 --at vdd=1.8 --samples 0 -j 1 --out build/mode_low/slow_cold/pout``
+- slow, -20 C, 1.8 V: ``signoff sim benches/mode_low.toml idle --corner slow --at temp=-20 --at vdd=1.8 --samples 0 -j 1 --out build/mode_low/slow_cold/idle``
+- fast, 85 C, 2.0 V: ``signoff sim benches/mode_low.toml pout --at mode_high=0 --corner fast --at temp=85 --at vdd=2.0 --samples 0 -j 1 --out build/mode_low/fast_hot/pout``
+- fast, 85 C, 2.0 V: ``signoff sim benches/mode_low.toml idle --corner fast --at temp=85 --at vdd=2.0 --samples 0 -j 1 --out build/mode_low/fast_hot/idle``
+- fast, -20 C, 2.0 V: ``signoff sim benches/mode_low.toml pout --at mode_high=0 --corner fast --at temp=-20 --at vdd=2.0 --samples 0 -j 1 --out build/mode_low/fast_cold/pout``
+- fast, -20 C, 2.0 V: ``signoff sim benches/mode_low.toml idle --corner fast --at temp=-20 --at vdd=2.0 --samples 0 -j 1 --out build/mode_low/fast_cold/idle``
+- ff, wcs passives, -20 C, 2.0 V: ``signoff sim benches/mode_low.toml pout --at mode_high=0 --corner ff_wcs --at temp=-20 --at vdd=2.0 --samples 0 -j 1 --out build/mode_low/ff_wcs_cold/pout``
+- ff, wcs passives, -20 C, 2.0 V: ``signoff sim benches/mode_low.toml idle --corner ff_wcs --at temp=-20 --at vdd=2.0 --samples 0 -j 1 --out build/mode_low/ff_wcs_cold/idle``
+
+.. mode low end
+
+No point holds the lv gate in MODE low, which misses 1.6 V by 0.53 to 0.87 V and is listed in
+``signoff/pending`` (doc/failures.rst, Deep class-AB share). The slow points give the least gain at
+-4 dBm, 4.56 dB at 85 C, against @@GSLOW@@ dB in MODE high.
+

@@ -16,13 +16,13 @@ Block diagram
 
 ::
 
-       VBIAS    EN                                               VDD
-         |       |                                    +-------------+-------------+
-   +-----+-------+--------------+                     |             |             |
+       VBIAS    EN  MODE                                         VDD
+         |       |   |                                +-------------+-------------+
+   +-----+-------+---+----------+                     |             |             |
    | bias_gen                   |  VCG          power_cell     choke 0.30 nH  bypass 40 pF
    | constant-gm and threshold  +---------->  20 x pa_unit          |         and snubber
    | references, supply sense,  |  VG          (lv under hv,        |
-   | start-up, EN, replica      +--RFEED--+    212 ohm gates)       |
+   | start-up, EN, MODE, replica+--RFEED--+    212 ohm gates)       |
    | mirror, VCG clamp          |         |         |               |
    +----------------------------+         |         |               |
    RFIN --bond-- in_match ------------- RFG ------ G     D --bus-- DRN --+-- out_match --bond-- RFOUT
@@ -41,8 +41,16 @@ RFOUT  output     50 ohm, DC blocked                RF output, through a 0.5 nH 
 VDD    supply     1.8 to 2.0 V                      stack supply through the RF choke; bypass on chip
 VBIAS  supply     1.08 to 1.32 V                    bias rail of the references, mirror and EN logic
 EN     input      CMOS on VBIAS (high enables)      low powers the stack and the bias generator down
+MODE   input      CMOS on VBIAS                     high: class AB, @@IH@@ mA of stack current at tt;
+                                                    low: deep class AB, @@IL@@ mA at tt
 VSS    ground     0 V                               chip ground, eight downbonds (50 pH together)
 =====  =========  ================================  ==================================================
+
+Every figure of this datasheet is taken with MODE high, which the single stage is made for. MODE low
+cuts part of the replica's feed for the main stage of a two-stage amplifier, where the driver
+compresses before the main stage's gate swings far. In the single stage MODE low overstresses the lv
+gate when driven 3 dB past its own P1dB, so it is not rated there; its runs are recorded in
+``doc/corners.rst``.
 
 Operating conditions
 --------------------

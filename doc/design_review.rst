@@ -258,9 +258,11 @@ reattached.
      - The bias generator is placed and routed from its netlist, with the mirror pairs neither
        interdigitated nor flanked by dummies.
      - moderate
-     - Open. A short script that places this circuit's devices by hand, the mirror groups
-       interdigitated in unit fingers with dummies and the NMOS reference pair common-centroid.
-     - DRC and LVS of the core; pq_mismatch
+     - ``layout/bias_gen.py`` places each device of this circuit by hand. The three PMOS groups
+       that feed the replica are each one diffusion of unit fingers with a dummy at each end, the
+       references' pairs mirrored among the feed's fingers and the MODE switches at the group's
+       outer end, and XMref1 and XMref2 are common-centroid (doc/core.rst).
+     - ``signoff run signoff/pa_core.toml``: DRC and LVS clean; pq_mismatch @@PQ@@
    * - G5
      - The pending row on the "schematic" label of spec/values.csv named no fault of the tool.
      - moderate
@@ -298,8 +300,13 @@ reattached.
    * - W3
      - The main stage in deep class AB raises the lv gate stress.
      - serious
-     - Open. The MODE-low current set by pout runs in that mode at tt, fast -20 C and fast 85 C.
-     - not built
+     - MODE low cuts the same share of every replica feed by its mirror fingers' gates. Its
+       share was sought by pout runs in MODE low at six points (Q2). No share tried holds the lv
+       gate in the single stage: at 56 % of the class-AB current lv Vgs reaches 2.13 to 2.47 V, and
+       at 95 % 1.635 V at slow, -20 C (doc/failures.rst, Deep class-AB share). The switch is drawn
+       in unit fingers, so saupa2's own stress rows can set the count.
+     - ``make mode_low`` (doc/corners.rst): lv Vgs 2.13 to 2.47 V at the six points, listed in
+       ``signoff/pending``
    * - W4
      - The outer K of a cascade cannot see an unstable inner stage.
      - serious
@@ -367,8 +374,11 @@ BENCH --corner CORNER``.
    * - Q2
      - The deep class-AB share was to be set without slow at -20 C, the least current.
      - serious
-     - Open: the mode is not built yet.
-     - not built
+     - The MODE-low runs cover tt, slow at 85 C and -20 C, fast at 85 C and -20 C, and ff with wcs
+       passives at -20 C. No share under 100 % holds every stress row in the single stage: at 95 %
+       lv Vgs reaches 1.635 V at slow, -20 C and 1.632 V at tt. The drawn 56 % stays listed in
+       ``signoff/pending`` for saupa2's stress rows to set.
+     - ``make mode_low`` and the share runs of doc/failures.rst
    * - Q3
      - saupa2's inner loop rows ran only with the grounds joined.
      - serious

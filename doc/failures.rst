@@ -525,3 +525,42 @@ with a drain strip on VG. A dummy on VBIAS beside it would be a PMOS from VG to 
 because it drops a dummy only when gate, source and drain are on one net. ``layout/bias_gen.py`` ties
 the dummy at that end to VG in gate and both strips whenever a group's feed count is odd. It draws no
 current and still gives the last feed finger the same surroundings as the others.
+
+Time-out of the MODE-low pout runs
+----------------------------------
+
+The first MODE-low pout runs, six at a time beside two more on 8 cores, were stopped by the bench's
+20 minute time-out at 12 to 15 dBm of drive. In MODE low the gain expands before it compresses, so the
+input P1dB lies 4 to 5 dB higher than in MODE high and a run steps on to about 17 dBm, and its steps
+take longer to solve. ``benches/mode_low.toml`` includes the crossings' configuration and sets
+``patience = 3``, which gives those runs an hour; the staircase of pout now reaches 20 dBm, which a
+class-AB run never uses, because it stops 3.5 dB past its own P1dB.
+
+Deep class-AB share
+-------------------
+
+MODE low was meant to leave 40 to 70 % of the class-AB stack current with every stress row held in
+the single stage. Three cut counts were drawn and run in pout in MODE low at slow, -20 C, 1.8 V and at
+tt, 27 C, each on its own extracted core (the share is core_idle's at tt):
+
+=====================  =========  ===========  =====================  =====================
+Cut fingers            Share (%)  Point        Input P1dB (dBm)       lv Vgs, P1dB + 3 dB (V)
+=====================  =========  ===========  =====================  =====================
+9 of 18, 11 of 23,     55.8       slow, -20 C  13.41                  2.235
+6 of 12                           tt           12.82                  2.377
+6 of 18, 8 of 23,      69.4       slow, -20 C  11.80                  1.977
+4 of 12                           tt           11.16                  2.083
+1 of 18, 1 of 23,      95.0       slow, -20 C  9.21                   1.635
+1 of 12                           tt           8.63                   1.632
+=====================  =========  ===========  =====================  =====================
+
+In MODE high the same points give 1.579 V and 1.547 V. Less current lowers the gain at -4 dBm more
+than at mid drive, where the gain expands (5.3 dB at -4 dBm against 8.0 dB at its peak at 56 %, slow,
+-20 C), so the input P1dB, 1 dB under the -4 dBm gain, lies far into saturation, and the drive 3 dB past
+it lifts the gate's positive peak, which sets lv Vgs and Vgd alike, because the mid node then sits near
+ground. VG falls only 60 mV at 56 %. Lowering VCG would ease Vgd alone and no other bias lever reaches
+the gate's peak, so no share under 100 % holds in the single stage. In a two-stage amplifier the driver
+compresses too, so the main stage's gate swings less. The drawn count stays at 9, 11 and 6 fingers, 56 %
+of the class-AB current, as a count of unit fingers that the two-stage amplifier's own stress rows can
+set. ``make mode_low`` records it at the six points on the drawn core, where lv Vgs reaches 2.13 to
+2.47 V, and the miss is listed in ``signoff/pending``.

@@ -11,12 +11,13 @@ from a 1.2 V rail, over -20 to 85 C. The design adapts the single-device class-A
 of a C-Band CMOS Class AB Power Amplifier for an Ultra Low Supply Voltage of 1.9 V" (Carls et al.).
 
 ```
-   VBIAS   EN                                          VDD
-     |      |                              +------------+-------------+
-  +--+------+---------------+              |            |             |
+   VBIAS   EN  MODE                                    VDD
+     |      |   |                          +------------+-------------+
+  +--+------+---+-----------+              |            |             |
   | bias_gen                |  VCG      power_cell   choke 0.30 nH   bypass 40 pF
   | constant-gm reference,  +-------> (20 x pa_unit)    |            + snubber
-  | start-up, EN, replica,  |  VG  RFEED     |          |
+  | start-up, EN, MODE,     |  VG  RFEED     |          |
+  | replica,                |                |          |
   | VCG generator           +--/\/\--+       |          |
   +-------------------------+        |       |          |
 RFIN -bond- in_match ------------- RFG ---- G   D ---- DRN -+- out_match -bond- RFOUT
@@ -25,6 +26,17 @@ RFIN -bond- in_match ------------- RFG ---- G   D ---- DRN -+- out_match -bond- 
                                                VSS        2f0 trap
   |<----------------------- pa_core --------------------->|
 ```
+
+## Ports
+
+| Port | Function |
+|---|---|
+| RFIN, RFOUT | RF input and output, 50 ohm through their bonds, DC blocked |
+| VDD | stack supply, 1.8 to 2.0 V |
+| VBIAS | bias rail, 1.08 to 1.32 V |
+| EN | CMOS on VBIAS; low powers the stack and the bias generator down |
+| MODE | CMOS on VBIAS; high: class AB, @@IH@@ mA of stack current at tt, the mode of every figure below; low: deep class AB for the main stage of a two-stage amplifier, @@IL@@ mA at tt (`doc/corners.rst`) |
+| VSS | chip ground, eight downbonds |
 
 ## Results
 
@@ -104,7 +116,10 @@ run on the extracted core.
 The drawn core (``doc/core.rst``) holds the power cell, the bias generator, the gate feed and the
 cascode-gate bypass in 433.6 um by 181.1 um (78,522 um2, from the layout script). Each of the three
 stacked parts of every hv device has its own contacted gate strap, so no gate current crosses the poly
-of another part; the resistance that the capacitance-only extraction does not see is estimated there. It passes the kit's
+of another part; the resistance that the capacitance-only extraction does not see is estimated there. The
+bias generator is placed by hand: each of the three PMOS groups that feed the replica is one diffusion of
+unit fingers with a dummy at each end, the references mirrored among the feed's kept and cut fingers and
+the MODE switches at the group's end, and the constant-gm NMOS pair is common-centroid. It passes the kit's
 DRC, matches its schematic in LVS and is extracted by `signoff run signoff/pa_core.toml`. The matching
 networks stay schematic. Their capacitors hold about 0.074 mm2 of MIM and their five coils would take
 roughly 0.03 mm2 each, so about 0.31 mm2 is estimated for them with spacing; no layout backs that
@@ -123,7 +138,8 @@ packages numpy, scipy, scikit-rf, matplotlib, pillow and pytest, and this packag
 `make layout` draws the core, its wire loads and picture, and the merged extraction. `make loadpull`
 runs the full load-pull grid at tt and redraws `doc/figures/loadpull_tt.png`. `make crossings` runs the
 sparam, function, idle and pout benches at seven crossings of the specification's ranges and writes
-the table of `doc/corners.rst`. `make model` runs the model bench at the three corners, and then
+the table of `doc/corners.rst`. `make mode_low` runs pout and idle with MODE low at the six points that bound the
+deep class-AB share and writes its table there. `make model` runs the model bench at the three corners, and then
 `make records` runs the two-tone and 52-tone records on the model and draws their plots and the table
 `doc/records.rst`. `make curves` runs pout and sparam at the three corners and draws the datasheet's
 curves. `make touchstone` writes the S-parameters of the whole amplifier at tt, slow and fast as Touchstone
