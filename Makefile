@@ -63,7 +63,7 @@ layout:
 		$(PYTHON) layout/merge_fingers.py build/layout/magic/pa_core.spice build/layout/pa_core.spice \
 			--probe xcell.x1.mid xcell.x10.mid xcell.x20.mid; fi
 
-# the model bench at each corner's own temperature and supply, the three side by side, each on two cores
+# the model bench at each corner's own temperature and supply, the three side by side
 model: setup layout
 	rm -rf $(foreach corner,$(CORNERS),build/model/$(corner))
 	mkdir -p build/model

@@ -107,10 +107,10 @@ Lvdd supply vdd {{lsupply}}
 Vdd supply 0 {{vdd}}
 Lground vss 0 {{lground}}
 
-* bias from the amplifier's own generator, with an ideal bypass at the cascode gate
+* bias from the amplifier's own generator in MODE high, with an ideal bypass at the cascode gate
 Cblock_in rfin gate 20p
 Vbiasrail vbias 0 {{vbias}}
-Xbias vdd vbias vbias bias cg vss bias_gen
+Xbias vdd vbias vbias vbias bias cg vss bias_gen
 Rfeed bias gate 1k
 Cbypass cg vss 1n
 

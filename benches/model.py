@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -225,11 +224,9 @@ def short_sweep():
 
 def full_sweep():
     check_netlist()
-    # the two runs side by side, so the bench takes two cores where signoff counts one
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        table_job = pool.submit(simulate, "table", TABLE_DBM, True)
-        fine_job = pool.submit(simulate, "fine", FINE_DBM, False)
-        run, fine = table_job.result(), fine_job.result()
+    # one run after the other on the one core that signoff counts for a command bench
+    run = simulate("table", TABLE_DBM, True)
+    fine = simulate("fine", FINE_DBM, False)
 
     amplifier = build_table(run, "full")
     table = amplifier.table

@@ -274,7 +274,7 @@ reattached.
      - moderate
      - pout saves the 67 vectors its post script reads, named by that script at run time, holds each
        step 17 ns and ends 3.5 dB of drive past the first compressed step. The model bench's steps
-       are 17 ns, and its second run waits for an idle core.
+       are 17 ns.
      - ``.ci/run`` on a clean clone: 25 min 38 s on 8 cores, with every row, corner, sample and fault
    * - G7
      - p1db_fast_hot_low is met by 0.02 dB on estimates that G1 and G2 show to be optimistic.
@@ -353,8 +353,10 @@ BENCH --corner CORNER``.
      - The model bench starts its second ngspice run when a core looks idle, so its order depends on
        the machine's load.
      - moderate
-     - Open: a fixed plan for the model bench comes with the bias generator's mode.
-     - not built
+     - The model bench runs its table sweep and then its fine sweep in every case, on the one core
+       that signoff counts for it. Both side by side took two cores each for the three corners and
+       pushed pout runs past their time-out in CI (doc/failures.rst, Model bench beside pout).
+     - ``.ci/run`` on a clean clone (time in the README)
    * - H4
      - The passive crossings miss on the strapped core: 14.416 dBm at ss with bcs passives, 1.770 V and
        1.757 V at ff with wcs passives, 85 C and -20 C.

@@ -564,3 +564,20 @@ compresses too, so the main stage's gate swings less. The drawn count stays at 9
 of the class-AB current, as a count of unit fingers that the two-stage amplifier's own stress rows can
 set. ``make mode_low`` records it at the six points on the drawn core, where lv Vgs reaches 2.13 to
 2.47 V, and the miss is listed in ``signoff/pending``.
+
+Model bench beside pout
+-----------------------
+
+With the table and fine sweeps of the model bench side by side in every case, the three model runs
+held six ngspice runs beside the eight jobs that signoff starts on 8 cores. On a clean clone the pout
+runs at tt, at slow, 85 C and at tt and slow, -20 C reached only 5.5 to 11.5 dBm of drive in their
+20 minutes and gave no figure, and ``.ci/run`` failed after 43 min 19 s; the same pout run at tt
+alone stepped as fast as before the mode. The model bench now runs its two sweeps one after the other,
+so every job of signoff holds one core, and its time-out is 35 minutes.
+
+Load-pull deck without MODE
+---------------------------
+
+The load-pull bench writes its own deck, which instantiates bias_gen directly, and it still named the
+six ports of the generator before MODE, so ngspice refused the deck at the first point in the same CI
+run. The deck now ties MODE to the bias rail, as every bench of the single stage does.

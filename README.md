@@ -100,7 +100,9 @@ specification's ranges are in `doc/corners.rst`. Two crossings miss and are list
 `signoff/pending` with their windows: the P1dB at ss with bcs passives, 85 C, and the lv gate stress at
 ff with wcs passives, 85 C, where the resistor corner moves the stack current out of its window.
 The IM3 stretch row is missed at slow (-29.56 dBc), where the stack now carries 2.1 mA less than
-before the supply sense.
+before the supply sense. Every figure is taken with MODE high. MODE low, meant for the main stage of a
+two-stage amplifier, overstresses the lv gate of the single stage at every share tried, and is
+listed in `signoff/pending` with its runs in `doc/corners.rst`.
 
 The datasheet, `doc/datasheet.rst`, gives every row with the run that made it, the curves, the
 behavioural model's records, device stress, the quiescent point, area and the changes from the
