@@ -581,3 +581,7 @@ Load-pull deck without MODE
 The load-pull bench writes its own deck, which instantiates bias_gen directly, and it still named the
 six ports of the generator before MODE, so ngspice refused the deck at the first point in the same CI
 run. The deck now ties MODE to the bias rail, as every bench of the single stage does.
+
+The second clean clone, with the sweeps one after the other, ran 42 min 53 s and failed again: the
+pout runs at tt and slow, -20 C, which signoff starts last, reached 6.0 and 7.5 dBm in their 20 minutes,
+while the other pout runs took 10.2 to 19.3 minutes. The pout bench's time-out is now 30 minutes.
