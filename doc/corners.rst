@@ -180,5 +180,5 @@ Each column is two commands:
 
 No point holds the lv gate in MODE low, which misses 1.6 V by 0.53 to 0.87 V and is listed in
 ``signoff/pending`` (doc/failures.rst, Deep class-AB share). The slow points give the least gain at
--4 dBm, 4.56 dB at 85 C, against @@GSLOW@@ dB in MODE high.
+-4 dBm, 4.56 dB at 85 C, against 7.91 dB in MODE high.
 

@@ -41,8 +41,8 @@ RFOUT  output     50 ohm, DC blocked                RF output, through a 0.5 nH 
 VDD    supply     1.8 to 2.0 V                      stack supply through the RF choke; bypass on chip
 VBIAS  supply     1.08 to 1.32 V                    bias rail of the references, mirror and EN logic
 EN     input      CMOS on VBIAS (high enables)      low powers the stack and the bias generator down
-MODE   input      CMOS on VBIAS                     high: class AB, @@IH@@ mA of stack current at tt;
-                                                    low: deep class AB, @@IL@@ mA at tt
+MODE   input      CMOS on VBIAS                     high: class AB, 38.0 mA of stack current at tt;
+                                                    low: deep class AB, 21.2 mA at tt
 VSS    ground     0 V                               chip ground, eight downbonds (50 pH together)
 =====  =========  ================================  ==================================================
 
@@ -130,6 +130,10 @@ extracted netlist, and the knee and load-pull rows use the schematic power cell.
 
 Output power, gain and efficiency
 ---------------------------------
+
+The curves and their table were drawn by ``make curves`` before the threshold reference's feed was
+redrawn in unit fingers, which lowers the stack current by about 0.9 % and moved P1dB by 0.03 to
+0.04 dB in the rows above.
 
 .. include:: curves_table.rst
 

@@ -262,7 +262,9 @@ reattached.
        that feed the replica are each one diffusion of unit fingers with a dummy at each end, the
        references' pairs mirrored among the feed's fingers and the MODE switches at the group's
        outer end, and XMref1 and XMref2 are common-centroid (doc/core.rst).
-     - ``signoff run signoff/pa_core.toml``: DRC and LVS clean; pq_mismatch @@PQ@@
+     - ``signoff run signoff/pa_core.toml``: DRC and LVS clean; pq_mismatch 77.06 mW at worst,
+       sigma 2.1 % (the samples vary each device as a whole, so they cannot show the gain against
+       gradients)
    * - G5
      - The pending row on the "schematic" label of spec/values.csv named no fault of the tool.
      - moderate

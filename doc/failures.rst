@@ -585,3 +585,14 @@ run. The deck now ties MODE to the bias rail, as every bench of the single stage
 The second clean clone, with the sweeps one after the other, ran 42 min 53 s and failed again: the
 pout runs at tt and slow, -20 C, which signoff starts last, reached 6.0 and 7.5 dBm in their 20 minutes,
 while the other pout runs took 10.2 to 19.3 minutes. The pout bench's time-out is now 30 minutes.
+
+Cold pout runs with the mode switches
+-------------------------------------
+
+The third clean clone, with a 30 minute time-out, failed on the same two runs: the pout runs at tt
+and slow, -20 C reached 9.0 and 7.0 dBm of drive in 25 minutes. The other pout runs finished. A run of
+pout at slow, -20 C beside the same run of the circuit before the mode reached 0.0 dBm in 4 minutes where
+the former reached 7.5 dBm, while at tt, 27 C both stepped alike. The cause lies in the new circuit
+at -20 C and is not found yet. A suspect is the gate nets of the cut fingers, which in MODE high hang
+on pass gates whose devices are barely on when cold. Until it is found, ``.ci/run`` fails on rows
+lv_vgs_cold and lv_vgd_cold, which give no value.
