@@ -80,8 +80,8 @@ The rows of the project's own, from the same run:
 | least K, 0.5 to 20 GHz, no bus coupling and 75 pH of ground | above 1 | 1.205 (tt), 1.211 (slow), 1.142 (fast) | sparam |
 | largest delta, 0.5 to 20 GHz, no bus coupling and 75 pH of ground | below 1 | 0.872 (tt), 0.871 (slow), 0.875 (fast) | sparam |
 | lv Vgd at P1dB + 3 dB, tt at 27 C and fast at -20 C | at most 1.6 V | 1.550 (tt), 1.399 (fast) | pout |
-| lv Vgs at P1dB + 3 dB, -20 C | at most 1.6 V | 1.467 (tt), 1.579 (slow), 1.362 (fast) | pout |
-| lv Vgd at P1dB + 3 dB, -20 C | at most 1.6 V | 1.467 (tt), 1.579 (slow), 1.349 (fast) | pout |
+| lv Vgs at P1dB + 3 dB, -20 C | at most 1.6 V | tt and slow timed out in the last run; 1.467 (tt) and 1.579 (slow) before the mode | pout |
+| lv Vgd at P1dB + 3 dB, -20 C | at most 1.6 V | tt and slow timed out in the last run; 1.467 (tt) and 1.579 (slow) before the mode | pout |
 | P1dB at fast, 85 C, 1.8 V | at least 15 dBm | 15.50 | pout |
 | drain efficiency at P1dB at fast, 85 C, 1.8 V | at least 18 % | 21.29 | pout |
 | S21 at slow, -20 C | at least 7 dB | 8.61 | sparam |
