@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from saupa.measure import MeasurementError
-from saupa.runs import case_folder, log_figures
+from saupa.runs import case_folder, log_figures, rst_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/mode_low.toml"
@@ -80,16 +80,11 @@ def write(results):
     if begin not in text or end not in text:
         sys.exit(f"mode_low: no mode low markers in {DOC}")
     cases = list(results)
-    width = max(len(label) + len(unit) + 3 for _, _, label, unit, _ in ROWS)
-    columns = [len(CASES[case][0]) for case in cases]
-    rule = "   " + "  ".join(["=" * width] + ["=" * size for size in columns])
-    lines = [".. table:: MODE low, written by ``benches/mode_low.py`` (``make mode_low``)", ""]
-    lines += [rule, "   " + "  ".join(["Figure".ljust(width)] + [CASES[case][0].ljust(size) for case, size in zip(cases, columns)]), rule]
-    for name, _, label, unit, form in ROWS:
-        cells = [f"{label} ({unit})".ljust(width)]
-        cells += [form.format(results[case][name]).ljust(size) for case, size in zip(cases, columns)]
-        lines.append("   " + "  ".join(cells).rstrip())
-    lines += [rule, "", "Each column is two commands:", ""]
+    heads = ["Figure"] + [CASES[case][0] for case in cases]
+    rows = [[f"{label} ({unit})"] + [form.format(results[case][name]) for case in cases]
+            for name, _, label, unit, form in ROWS]
+    lines = rst_table("MODE low, written by ``benches/mode_low.py`` (``make mode_low``)", heads, rows)
+    lines += ["Each column is two commands:", ""]
     for case in cases:
         lines += [f"- {CASES[case][0]}: ``{' '.join(words)}``" for words in commands(case).values()]
     head, rest = text.split(begin, 1)
