@@ -5,7 +5,7 @@ pa_core quiescent stack current after a rail ramp, in MODE high and then MODE lo
 .include cells/bias_gen.spice
 .include cells/pa_core.spice
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 * supplies, enable and mode
 Vvdd vdd_source 0 PWL(0 0 1u {vdd})

@@ -28,7 +28,7 @@ Rsource drive source 50
 
 xdut rfin rfout vdd vbias en mode chipgnd saupa
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 .control
 set num_threads=1
 save time v(load) i(vsupply) v(xdut.rfg)

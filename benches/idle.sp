@@ -10,7 +10,7 @@ saupa idle bench with rail ramps, enable edges, power-down and MODE edges
 .include cells/saupa.spice
 .include benches/package.spice
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 * supplies, enable and mode
 * MODE follows the bias rail, as a 1.2 V CMOS input does, and falls at 21 us and rises at 25 us

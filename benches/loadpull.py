@@ -85,7 +85,7 @@ def deck(r, x, folder, harmonic):
 .include {ROOT / 'cells' / 'bias_gen.spice'}
 .include {ROOT / 'benches' / 'package.spice'}
 .include {harmonic}
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 * source and ideal input match
 Venv env 0 pwl({pwl})

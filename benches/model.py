@@ -85,7 +85,7 @@ Rsource series source 50
 
 xdut rfin rfout vdd vbias en mode chipgnd saupa
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 .control
 set num_threads=1
 set filetype=binary

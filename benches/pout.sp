@@ -40,7 +40,9 @@ Rsource drive source 50
 
 xdut rfin rfout vdd vbias en mode chipgnd saupa
 
-.options method=gear reltol=1e-4
+* klu: sparse 1.3 reorders on the small pivots of the mode pass gates, barely on when cold, and its
+* factors then fill in 2.5 times as much and take nine times as long
+.options klu method=gear reltol=1e-4
 .control
 set num_threads=1
 set filetype=binary

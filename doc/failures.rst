@@ -592,7 +592,15 @@ Cold pout runs with the mode switches
 The third clean clone, with a 30 minute time-out, failed on the same two runs: the pout runs at tt
 and slow, -20 C reached 9.0 and 7.0 dBm of drive in 25 minutes. The other pout runs finished. A run of
 pout at slow, -20 C beside the same run of the circuit before the mode reached 0.0 dBm in 4 minutes where
-the former reached 7.5 dBm, while at tt, 27 C both stepped alike. The cause lies in the new circuit
-at -20 C and is not found yet. A suspect is the gate nets of the cut fingers, which in MODE high hang
-on pass gates whose devices are barely on when cold. Until it is found, ``.ci/run`` fails on rows
-lv_vgs_cold and lv_vgd_cold, which give no value.
+the former reached 7.5 dBm, while at tt, 27 C both stepped alike.
+
+The first two steps of that run, 34 ns, took 324 s with the pass gates of the cut fingers drawn and 60 s
+with the cut fingers' gates tied to their references, with the same 9652 accepted time points and 34671
+iterations in both. The difference lay in the linear solver: its factor time was 271 s against 31 s, and
+the factors held 22301 fill-in entries against 8954. Sparse 1.3, ngspice's default here, reorders its
+matrix on a small pivot, and the pass gates, barely on at -20 C with 1.08 V of rail, put small
+conductances on the cut fingers' gate nets; the order it then chose fills in 2.5 times as much. With
+KLU the same two steps took 31 s, and 28 s with the gates tied. Every transient deck now asks for KLU
+(``.options klu``); the circuit is unchanged. On a clean
+clone's eight busy cores a pout run at tt or slow now takes about 10 minutes, and the pout bench's
+time-out is back at 20 minutes, the model bench's at 25.
