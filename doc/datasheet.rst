@@ -86,44 +86,44 @@ extracted netlist, and the knee and load-pull rows use the schematic power cell.
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Specification rows, signoff run of commit 1593654 on a clean clone (.ci/run)
+.. table:: Specification rows, signoff run of commit 829b58c on a clean clone (.ci/run)
 
    ====================  ==========  =====================================  =====================================  =====================================  ==========  ================  ================
    Row                   Limit       tt                                     slow                                   fast                                   Bench       Netlist           Status
    ====================  ==========  =====================================  =====================================  =====================================  ==========  ================  ================
-   p1db                  >= 15 dBm   17.17                                  15.82                                  17.26                                  pout        extracted         met
-   gain                  >= 7 dB     10.14                                  8.002                                  11.91                                  sparam      extracted         met
-   de_p1db               >= 18 %     26.8                                   23.24                                  26.56                                  pout        extracted         met
-   s11                   <= -8 dB    -19.26                                 -16.87                                 -18.29                                 sparam      extracted         met
-   k                     >= 1        1.5                                    1.5                                    1.517                                  sparam      extracted         met
-   delta                 <= 1        0.8748                                 0.8735                                 0.877                                  sparam      extracted         met
-   lv_vgs                <= 1.6 V                                           1.542 (85 C)                           1.548 (85 C)                           pout        extracted         met
-   lv_vgd                <= 1.6 V                                           1.542 (85 C)                           1.548 (85 C)                           pout        extracted         met
-   lv_vds                <= 1.5 V                                           1.084 (85 C)                           1.324 (85 C)                           pout        extracted         met
-   hv_vgs                <= 3 V                                             1.573 (85 C)                           1.549 (85 C)                           pout        extracted         met
-   hv_vgd                <= 3 V                                             1.806 (85 C)                           1.911 (85 C)                           pout        extracted         met
-   hv_vds                <= 3 V                                             1.839 (85 C)                           2.107 (85 C)                           pout        extracted         met
-   pq                    <= 80 mW    74.88                                                                                                                idle        extracted         met
-   pq_mismatch           <= 80 mW    79.07 (worst of 30 samples)                                                                                          idle        extracted         met
-   startup               <= 2 us     0.434 (-20 C)                          0.642 (-20 C)                          0.284 (-20 C)                          idle        extracted         met
-   function_tt           >= 7 dB     10.02                                                                                                                function    extracted         met
-   function              >= 7 dB     10.02                                  7.903                                  11.74                                  function    extracted         met
-   model_p1db            <= 0.5 dB   0.003                                  0.006                                  0.012                                  model       model, extracted  met
-   p1db_stretch          >= 18 dBm   17.17                                                                                                                pout        extracted         missed (stretch)
-   im3                   <= -30 dBc  -31.73                                 -29.56                                 -34.88                                 model       model, extracted  missed (stretch)
-   lv_vds_sleep          <= 1.5 V    0.7803                                 0.751                                  0.7534                                 idle        extracted         met
+   p1db                  >= 15 dBm   17.2                                   15.87                                  17.28                                  pout        extracted         met
+   gain                  >= 7 dB     10.09                                  7.945                                  11.87                                  sparam      extracted         met
+   de_p1db               >= 18 %     26.9                                   23.35                                  26.66                                  pout        extracted         met
+   s11                   <= -8 dB    -19.2                                  -16.82                                 -18.32                                 sparam      extracted         met
+   k                     >= 1        1.51                                   1.51                                   1.527                                  sparam      extracted         met
+   delta                 <= 1        0.8748                                 0.8735                                 0.8769                                 sparam      extracted         met
+   lv_vgs                <= 1.6 V                                           1.54 (85 C)                            1.55 (85 C)                            pout        extracted         met
+   lv_vgd                <= 1.6 V                                           1.54 (85 C)                            1.55 (85 C)                            pout        extracted         met
+   lv_vds                <= 1.5 V                                           1.091 (85 C)                           1.332 (85 C)                           pout        extracted         met
+   hv_vgs                <= 3 V                                             1.574 (85 C)                           1.55 (85 C)                            pout        extracted         met
+   hv_vgd                <= 3 V                                             1.815 (85 C)                           1.92 (85 C)                            pout        extracted         met
+   hv_vds                <= 3 V                                             1.838 (85 C)                           2.103 (85 C)                           pout        extracted         met
+   pq                    <= 80 mW    74.25                                                                                                                idle        extracted         met
+   pq_mismatch           <= 80 mW    77.06 (worst of 30 samples)                                                                                          idle        extracted         met
+   startup               <= 2 us     0.44 (-20 C)                           0.66 (-20 C)                           0.28 (-20 C)                           idle        extracted         met
+   function_tt           >= 7 dB     9.966                                                                                                                function    extracted         met
+   function              >= 7 dB     9.966                                  7.845                                  11.7                                   function    extracted         met
+   model_p1db            <= 0.5 dB   0.005                                  0.006                                  0.007                                  model       model, extracted  met
+   p1db_stretch          >= 18 dBm   17.2                                                                                                                 pout        extracted         missed (stretch)
+   im3                   <= -30 dBc  -31.59                                 -29.44                                 -34.74                                 model       model, extracted  missed (stretch)
+   lv_vds_sleep          <= 1.5 V    0.8198                                 0.7981                                 0.7781                                 idle        extracted         met
    knee_current          >= 250 mA                                          289                                                                           dciv        schematic         met
    loadpull_gain_rise    >= 0 dB     2.051                                                                                                                loadpull    schematic         met
-   loadpull_p1db_fall    >= 0 dB     1.693                                                                                                                loadpull    schematic         met
-   lv_vgd_typical_cold   <= 1.6 V    1.547                                                                         1.349                                  pout        extracted         met
-   lv_vgs_cold           <= 1.6 V    1.467 (-20 C)                          1.579 (-20 C)                          1.362 (-20 C)                          pout        extracted         met
-   lv_vgd_cold           <= 1.6 V    1.467 (-20 C)                          1.579 (-20 C)                          1.349 (-20 C)                          pout        extracted         met
-   model_gain            >= 7 dB     10.05                                  7.959                                  11.71                                  model_gain  model, extracted  met
-   k_bare                >= 1        1.194 (bus coupling 0, 75 pH ground)   1.2 (bus coupling 0, 75 pH ground)     1.139 (bus coupling 0, 75 pH ground)   sparam      extracted         met
-   delta_bare            <= 1        0.8727 (bus coupling 0, 75 pH ground)  0.8705 (bus coupling 0, 75 pH ground)  0.8764 (bus coupling 0, 75 pH ground)  sparam      extracted         met
-   p1db_fast_hot_low     >= 15 dBm                                                                                 15.46 (85 C, 1.8 V)                    pout        extracted         met
-   de_p1db_fast_hot_low  >= 18 %                                                                                   21.2 (85 C, 1.8 V)                     pout        extracted         met
-   gain_slow_cold        >= 7 dB                                            8.678 (-20 C)                                                                 sparam      extracted         met
+   loadpull_p1db_fall    >= 0 dB     1.689                                                                                                                loadpull    schematic         met
+   lv_vgd_typical_cold   <= 1.6 V    1.55                                                                          1.399                                  pout        extracted         met
+   lv_vgs_cold           <= 1.6 V    1.468 (-20 C)                          1.578 (-20 C)                          1.398 (-20 C)                          pout        extracted         met
+   lv_vgd_cold           <= 1.6 V    1.468 (-20 C)                          1.578 (-20 C)                          1.399 (-20 C)                          pout        extracted         met
+   model_gain            >= 7 dB     10                                     7.908                                  11.68                                  model_gain  model, extracted  met
+   k_bare                >= 1        1.205 (bus coupling 0, 75 pH ground)   1.211 (bus coupling 0, 75 pH ground)   1.142 (bus coupling 0, 75 pH ground)   sparam      extracted         met
+   delta_bare            <= 1        0.8721 (bus coupling 0, 75 pH ground)  0.8705 (bus coupling 0, 75 pH ground)  0.8751 (bus coupling 0, 75 pH ground)  sparam      extracted         met
+   p1db_fast_hot_low     >= 15 dBm                                                                                 15.5 (85 C, 1.8 V)                     pout        extracted         met
+   de_p1db_fast_hot_low  >= 18 %                                                                                   21.29 (85 C, 1.8 V)                    pout        extracted         met
+   gain_slow_cold        >= 7 dB                                            8.611 (-20 C)                                                                 sparam      extracted         met
    ====================  ==========  =====================================  =====================================  =====================================  ==========  ================  ================
 
 .. rows end
@@ -131,9 +131,7 @@ extracted netlist, and the knee and load-pull rows use the schematic power cell.
 Output power, gain and efficiency
 ---------------------------------
 
-The curves and their table were drawn by ``make curves`` before the threshold reference's feed was
-redrawn in unit fingers, which lowers the stack current by about 0.9 % and moved P1dB by 0.03 to
-0.04 dB in the rows above.
+The curves and their table were drawn by ``make curves`` on the circuit of the rows above.
 
 .. include:: curves_table.rst
 
@@ -241,17 +239,17 @@ further, so the project's rows hold sg13_lv Vgs and Vgd to the same 1.6 V at eve
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Peak device voltages (V) at P1dB + 3 dB, pout bench on the extracted core, signoff run of commit 1593654 on a clean clone (.ci/run)
+.. table:: Peak device voltages (V) at P1dB + 3 dB, pout bench on the extracted core, signoff run of commit 829b58c on a clean clone (.ci/run)
 
    ============  =======  ==========  ==========  ========  =========  ===========  ===========
    Device, pair  Maximum  slow, 85 C  fast, 85 C  tt, 27 C  tt, -20 C  slow, -20 C  fast, -20 C
    ============  =======  ==========  ==========  ========  =========  ===========  ===========
-   sg13_lv Vgs   1.6      1.542       1.548       1.547     1.467      1.579        1.362
-   sg13_lv Vgd   1.6      1.542       1.548       1.547     1.467      1.579        1.349
-   sg13_lv Vds   1.5      1.084       1.324       1.205     1.206      1.085        1.326
-   sg13_hv Vgs   3        1.573       1.549       1.536     1.483      1.470        1.575
-   sg13_hv Vgd   3        1.806       1.911       1.800     1.725      1.663        1.711
-   sg13_hv Vds   3        1.839       2.107       2.032     2.123      2.042        2.228
+   sg13_lv Vgs   1.6      1.540       1.550       1.549     1.468      1.578        1.398
+   sg13_lv Vgd   1.6      1.540       1.550       1.550     1.468      1.578        1.399
+   sg13_lv Vds   1.5      1.091       1.332       1.214     1.214      1.093        1.334
+   sg13_hv Vgs   3        1.574       1.550       1.537     1.484      1.471        1.573
+   sg13_hv Vgd   3        1.815       1.920       1.810     1.735      1.670        1.720
+   sg13_hv Vds   3        1.838       2.103       2.031     2.121      2.041        2.226
    ============  =======  ==========  ==========  ========  =========  ===========  ===========
 
 .. stress end
@@ -275,19 +273,19 @@ row holds the longer of both cases.
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Quiescent point, power-down and wake-up, idle bench on the extracted core, signoff run of commit 1593654 on a clean clone (.ci/run)
+.. table:: Quiescent point, power-down and wake-up, idle bench on the extracted core, signoff run of commit 829b58c on a clean clone (.ci/run)
 
-   ======  =====  ==================  ======================  ====================  =======================  ====================
-   Corner  Temp   Stack current (mA)  Bias rail current (mA)  Quiescent power (mW)  Power-down current (uA)  Wake-up from EN (us)
-   ======  =====  ==================  ======================  ====================  =======================  ====================
-   tt      27 C   38.3                1.23                    74.9                  0.14                     0.33
-   tt      -20 C  36.0                1.20                    70.4                  0.05                     0.43
-   tt      85 C   41.0                1.27                    80.0                  1.07                     0.26
-   slow    85 C   32.7                1.07                    60.4                  0.33                     0.39
-   slow    -20 C  28.0                0.97                    51.7                  0.04                     0.64
-   fast    -20 C  45.7                1.49                    94.1                  0.08                     0.28
-   fast    85 C   51.0                1.53                    104.9                 3.04                     0.26
-   ======  =====  ==================  ======================  ====================  =======================  ====================
+   ======  =====  ==================  ======================  ====================  ============================  ==============================  =======================  ====================  ==============================  ==============================
+   Corner  Temp   Stack current (mA)  Bias rail current (mA)  Quiescent power (mW)  Stack current, MODE low (mA)  Quiescent power, MODE low (mW)  Power-down current (uA)  Wake-up from EN (us)  Settling after MODE falls (us)  Settling after MODE rises (us)
+   ======  =====  ==================  ======================  ====================  ============================  ==============================  =======================  ====================  ==============================  ==============================
+   tt      27 C   38.0                1.22                    74.2                  21.2                          41.9                            0.15                     0.33                  0.02                            0.05
+   tt      -20 C  35.7                1.19                    69.8                  19.7                          38.8                            0.05                     0.44                  0.02                            0.05
+   tt      85 C   40.7                1.26                    79.4                  23.1                          45.5                            1.08                     0.27                  0.02                            0.05
+   slow    85 C   32.4                1.06                    59.8                  18.2                          33.8                            0.34                     0.41                  0.03                            0.06
+   slow    -20 C  27.7                0.96                    51.2                  15.1                          28.2                            0.05                     0.66                  0.03                            0.08
+   fast    -20 C  45.4                1.48                    93.4                  25.0                          52.0                            0.09                     0.28                  0.02                            0.04
+   fast    85 C   50.6                1.52                    104.3                 28.8                          59.9                            3.05                     0.27                  0.02                            0.04
+   ======  =====  ==================  ======================  ====================  ============================  ==============================  =======================  ====================  ==============================  ==============================
 
 .. quiescent end
 

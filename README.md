@@ -53,7 +53,7 @@ by design; the run folders hold the extracted pa_core.
 
 | Figure | Specification | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| P1dB at 5.8 GHz | at least 15 dBm | 17.20 | 15.86 | 17.29 | pout |
+| P1dB at 5.8 GHz | at least 15 dBm | 17.20 | 15.87 | 17.28 | pout |
 | S21 at 5.8 GHz | at least 7 dB | 10.09 | 7.95 | 11.87 | sparam |
 | drain efficiency at P1dB | at least 18 % | 26.90 | 23.35 | 26.66 | pout |
 | worst S11, 5.15 to 5.85 GHz | at most -8 dB | -19.21 | -16.82 | -18.33 | sparam |
@@ -64,14 +64,14 @@ by design; the run folders hold the extracted pa_core.
 | lv Vds at P1dB + 3 dB, 85 C | at most 1.5 V |  | 1.091 | 1.332 | pout |
 | hv Vgs at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.574 | 1.550 | pout |
 | hv Vgd at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.815 | 1.920 | pout |
-| hv Vds at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.839 | 2.103 | pout |
+| hv Vds at P1dB + 3 dB, 85 C | at most 3.0 V |  | 1.838 | 2.103 | pout |
 | quiescent power | at most 80 mW | 74.25 |  |  | idle |
 | quiescent power, worst of 30 mismatch samples | at most 80 mW | 77.06 |  |  | idle |
 | start-up, worst of -20 and 85 C | at most 2 us | 0.440 | 0.660 | 0.280 | idle |
 | transducer gain in transient, -10 dBm | at least 7 dB | 9.97 | 7.85 | 11.70 | function |
 | P1dB at tt, extracted (stretch, unmet) | at least 18 dBm | 17.20 |  |  | pout |
 | model P1dB less transistor P1dB, magnitude | at most 0.5 dB | 0.005 | 0.006 | 0.007 | model |
-| two-tone IM3 at 6 dB output back-off, on the model (stretch, unmet at slow) | at most -30 dBc | -31.59 | -29.43 | -34.74 | model |
+| two-tone IM3 at 6 dB output back-off, on the model (stretch, unmet at slow) | at most -30 dBc | -31.59 | -29.44 | -34.74 | model |
 
 The rows of the project's own, from the same run:
 
@@ -80,8 +80,8 @@ The rows of the project's own, from the same run:
 | least K, 0.5 to 20 GHz, no bus coupling and 75 pH of ground | above 1 | 1.205 (tt), 1.211 (slow), 1.142 (fast) | sparam |
 | largest delta, 0.5 to 20 GHz, no bus coupling and 75 pH of ground | below 1 | 0.872 (tt), 0.871 (slow), 0.875 (fast) | sparam |
 | lv Vgd at P1dB + 3 dB, tt at 27 C and fast at -20 C | at most 1.6 V | 1.550 (tt), 1.399 (fast) | pout |
-| lv Vgs at P1dB + 3 dB, -20 C | at most 1.6 V | tt and slow timed out in the last run; 1.467 (tt) and 1.579 (slow) before the mode | pout |
-| lv Vgd at P1dB + 3 dB, -20 C | at most 1.6 V | tt and slow timed out in the last run; 1.467 (tt) and 1.579 (slow) before the mode | pout |
+| lv Vgs at P1dB + 3 dB, -20 C | at most 1.6 V | 1.468 (tt), 1.578 (slow), 1.398 (fast) | pout |
+| lv Vgd at P1dB + 3 dB, -20 C | at most 1.6 V | 1.468 (tt), 1.578 (slow), 1.399 (fast) | pout |
 | P1dB at fast, 85 C, 1.8 V | at least 15 dBm | 15.50 | pout |
 | drain efficiency at P1dB at fast, 85 C, 1.8 V | at least 18 % | 21.29 | pout |
 | S21 at slow, -20 C | at least 7 dB | 8.61 | sparam |
@@ -100,7 +100,7 @@ that process, on the drawn core alone (`signoff/pa_core.toml`). The windows and 
 specification's ranges are in `doc/corners.rst`. Two crossings miss and are listed in
 `signoff/pending` with their windows: the P1dB at ss with bcs passives, 85 C, and the lv gate stress at
 ff with wcs passives, 85 C, where the resistor corner moves the stack current out of its window.
-The IM3 stretch row is missed at slow (-29.43 dBc), where the stack now carries 2.1 mA less than
+The IM3 stretch row is missed at slow (-29.44 dBc), where the stack now carries 2.1 mA less than
 before the supply sense. Every figure is taken with MODE high. MODE low, meant for the main stage of a
 two-stage amplifier, overstresses the lv gate of the single stage at every share tried, and is
 listed in `signoff/pending` with its runs in `doc/corners.rst`.
@@ -110,10 +110,7 @@ behavioural model's records, device stress, the quiescent point, area and the ch
 class-AB original.
 
 Rows that are not met yet, and parts that are not built yet, are listed with their reasons in
-`signoff/pending`, which CI prints. The last `.ci/run` on a clean clone failed: the pout runs at tt
-and slow, -20 C did not finish within their 30 minutes, because the circuit with the MODE switches
-simulates several times slower at -20 C (doc/failures.rst, Cold pout runs with the mode switches). The
-other figures above come from that run and the one before it, whose circuit is the same.
+`signoff/pending`, which CI prints.
 
 ## Layout
 
@@ -138,6 +135,8 @@ packages numpy, scipy, scikit-rf, matplotlib, pillow and pytest, and this packag
 
     make typical    # draws the core, then simulates the amplifier at tt and 27 C and prints its figures
     make test       # pytest, then signoff run on each configuration in signoff/
+
+On a clean clone with 8 cores, `make typical` took 5 min 33 s and `make test` 16 min 13 s.
 
 `make layout` draws the core, its wire loads and picture, and the merged extraction. `make loadpull`
 runs the full load-pull grid at tt and redraws `doc/figures/loadpull_tt.png`. `make crossings` runs the
