@@ -31,6 +31,8 @@ GRIDS = {
     "short": [(8, 0), (10, 0), (14, 0), (20, 0), (10, 4)],
     "full": [(r, x) for r in (8, 9, 10, 11, 12, 14, 16, 20) for x in (-4, 0, 4)]
     + [(r, x) for r in (9, 10, 11) for x in (-2, 2)],
+    # a driver array of 6 to 10 units, loaded above its scaled share of the main stage's load for gain
+    "driver": [(r, 0) for r in (25, 35, 50, 70)] + [(35, x) for x in (-12, 12)],
 }
 
 
@@ -48,6 +50,49 @@ def harmonic_copy(folder):
         sys.exit("loadpull: no XCblock device in cells/out_match.spice")
     path = folder / "out_match_harmonic.spice"
     path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def driver_harmonic(folder, units):
+    # the out_match choke and trap scaled to the array, so the tuner sees the same resonated drain as for the
+    # power cell, with ideal parts and a stiff supply bypass
+    scale = 20 / units
+    parts = driver_parts(units)
+    text = f""".subckt driver_harmonic DRN VDD VSS
+Lchoke VDD choke {parts['choke_l']:.6e}
+Rchoke choke DRN {parts['choke_r']:.6g}
+Ltrap DRN trap {parts['trap_l']:.6e}
+Rtrap trap trap_c {parts['trap_r']:.6g}
+Ctrap trap_c VSS {parts['trap_c']:.6e}
+Cbypass VDD VSS 40p
+Rsnub VDD snub {5 * scale:.6g}
+Csnub snub VSS 60p
+.ends
+"""
+    path = folder / "driver_harmonic.spice"
+    path.write_text(text)
+    return path
+
+
+def driver_parts(units):
+    scale = 20 / units
+    return {"choke_l": 0.30e-9 * scale, "choke_r": 0.518 * scale, "trap_l": 0.42e-9 * scale,
+            "trap_r": (0.727 + 10) * scale, "trap_c": 0.43e-12 / scale}
+
+
+def drain_load(r, x, units):
+    # tuner, choke and trap in parallel at f0, the load that the interstage must present at the drain
+    omega = 2 * math.pi * F0
+    parts = driver_parts(units)
+    choke = parts["choke_r"] + 1j * omega * parts["choke_l"]
+    trap = parts["trap_r"] + 1j * omega * parts["trap_l"] + 1 / (1j * omega * parts["trap_c"])
+    return 1 / (1 / complex(r, x) + 1 / choke + 1 / trap)
+
+
+def driver_array(folder, units):
+    lines = [".subckt drv_cell G D CG S"] + [f"X{index} G D CG S pa_unit" for index in range(1, units + 1)]
+    path = folder / "drv_cell.spice"
+    path.write_text("\n".join(lines + [".ends"]) + "\n")
     return path
 
 
@@ -73,15 +118,46 @@ def step_windows():
     return windows
 
 
-def deck(r, x, folder, harmonic):
+def deck(r, x, folder, harmonic, driver=None):
     env = os.environ
     pwl, stop_ns = envelope_pwl()
     omega = 2 * math.pi * F0
     tuner_c = 1 / (omega * (omega * TUNER_L - x))
+    if driver is None:
+        cells = f"{ROOT / 'cells' / 'power_cell.spice'}"
+        core = """* bias from the amplifier's own generator in MODE high, with an ideal bypass at the cascode gate
+Cblock_in rfin gate 20p
+Vbiasrail vbias 0 {vbias}
+Xbias vdd vbias vbias vbias bias cg vss bias_gen
+Rfeed bias gate 1k
+Cbypass cg vss 1n
+
+Xcell gate drn cg vss power_cell
+Xout drn spare vdd vss out_match_harmonic"""
+        bias = "v(bias) - v(vss)", "v(cg) - v(vss)"
+        unit = "xcell.x1"
+        rail = extra = ""
+    else:
+        cells = f"{driver[0]}\n.include {driver[1]}"
+        core = """* the driver core as drawn, with its own feed and cascode-gate bypass
+Cblock_in rfin gate 20p
+Vbiasrail vbias 0 {vbias}
+Xdrv gate drn vdd vbias vbias vss drv_core
+Xout drn vdd vss driver_harmonic"""
+        bias = "v(xdrv.vg) - v(vss)", "v(xdrv.vcg) - v(vss)"
+        unit = "xdrv.xcell.x1"
+        rail = """let rail = -i(vbiasrail)
+echo "rail $&rail"
+"""
+        extra = f"""let zgate = v(gate)/((v(rfin) - v(gate))*j(2*pi*{F0}*20e-12))
+let rgate = real(zgate)
+let xgate = imag(zgate)
+echo "gate $&rgate $&xgate"
+"""
     return f"""load-pull point R={r} X={x}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.include {ROOT / 'cells' / 'power_cell.spice'}
+.include {cells}
 .include {ROOT / 'cells' / 'bias_gen.spice'}
 .include {ROOT / 'benches' / 'package.spice'}
 .include {harmonic}
@@ -107,15 +183,7 @@ Lvdd supply vdd {{lsupply}}
 Vdd supply 0 {{vdd}}
 Lground vss 0 {{lground}}
 
-* bias from the amplifier's own generator in MODE high, with an ideal bypass at the cascode gate
-Cblock_in rfin gate 20p
-Vbiasrail vbias 0 {{vbias}}
-Xbias vdd vbias vbias vbias bias cg vss bias_gen
-Rfeed bias gate 1k
-Cbypass cg vss 1n
-
-Xcell gate drn cg vss power_cell
-Xout drn spare vdd vss out_match_harmonic
+{core}
 
 * tuner, nearly open at the harmonics
 Ltuner drn tuner {TUNER_L}
@@ -127,16 +195,16 @@ set wr_singlescale
 set wr_vecnames
 set norefvalue
 op
-let vgq = v(bias) - v(vss)
-let vcg = v(cg) - v(vss)
+let vgq = {bias[0]}
+let vcg = {bias[1]}
 let stack = -i(vdd)
 echo "bias vg $&vgq vcg $&vcg stack $&stack"
-ac lin 1 {F0} {F0}
+{rail}ac lin 1 {F0} {F0}
 let zin = v(bond_in)
 let rin = real(zin)
 let xin = imag(zin)
 echo "input $&rin $&xin"
-let w = 2*pi*{F0}
+{extra}let w = 2*pi*{F0}
 let xs = sqrt(rin*(50 - rin)) - xin
 let bs = sqrt(rin*(50 - rin))/(50*rin)
 let cs = 1/(w*(w*{MATCH_L} - xs))
@@ -144,21 +212,25 @@ let cp = (bs + 1/(w*{MATCH_L}))/w
 alter cmatch_series c = cs
 alter cmatch_shunt c = cp
 echo "match $&cs $&cp"
-save time v(load) v(drn) v(vss) v(xcell.x1.gate) v(xcell.x1.mid) i(vdd)
+save time v(load) v(drn) v(vss) v({unit}.gate) v({unit}.mid) i(vdd)
 tran 1p {stop_ns:.3f}n 0 4p
-wrdata {folder / 'wave.txt'} v(load) v(drn) v(vss) v(xcell.x1.gate) v(xcell.x1.mid) i(vdd)
+wrdata {folder / 'wave.txt'} v(load) v(drn) v(vss) v({unit}.gate) v({unit}.mid) i(vdd)
 .endc
 .end
 """
 
 
-def run_point(point, base):
+def run_point(point, base, units=None, core=None):
     r, x = point
     folder = base / f"r{r:g}_x{x:g}".replace("-", "m")
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, os.environ["SIGNOFF_HEADER"])
-    harmonic = harmonic_copy(folder)
-    (folder / "point.sp").write_text(deck(r, x, folder, harmonic))
+    if units is None:
+        harmonic = harmonic_copy(folder)
+        (folder / "point.sp").write_text(deck(r, x, folder, harmonic))
+    else:
+        harmonic = driver_harmonic(folder, units)
+        (folder / "point.sp").write_text(deck(r, x, folder, harmonic, (driver_array(folder, units), core)))
     wave = folder / "wave.txt"
     if wave.exists():
         wave.unlink()
@@ -168,10 +240,19 @@ def run_point(point, base):
     text = (folder / "ngspice.log").read_text()
     if result.returncode != 0 or not wave.exists() or re.search(r"(?i)\berror\b|too small", text):
         raise RuntimeError(f"ngspice failed at R={r} X={x}, see {folder / 'ngspice.log'}")
-    return measure(r, x, wave, text)
+    if units is None:
+        return measure(r, x, wave, text)
+    result = measure(r, x, wave, text, STACK_STARTED * units / 20)
+    rail = re.search(r"(?m)^rail (\S+)", text)
+    gate = re.search(r"(?m)^gate (\S+) (\S+)", text)
+    if not rail or not gate:
+        raise RuntimeError(f"no rail current or gate impedance at R={r} X={x}")
+    result.update(rail=float(rail.group(1)), gate=complex(float(gate.group(1)), float(gate.group(2))),
+                  drain=drain_load(r, x, units))
+    return result
 
 
-def measure(r, x, wave, log):
+def measure(r, x, wave, log, started=STACK_STARTED):
     data = np.loadtxt(wave, skiprows=1)
     if data.ndim != 2 or data.shape[1] != 7 or not np.all(np.isfinite(data)):
         raise RuntimeError(f"garbled waveform at R={r} X={x}")
@@ -180,7 +261,7 @@ def measure(r, x, wave, log):
         raise RuntimeError(f"truncated waveform at R={r} X={x}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     bias = re.search(r"bias vg (\S+) vcg (\S+) stack (\S+)", log)
-    if not bias or float(bias.group(3)) < STACK_STARTED:
+    if not bias or float(bias.group(3)) < started:
         raise RuntimeError(f"the bias generator did not start at R={r} X={x}")
     steps = []
     for pin, (start, stop) in zip(PIN_DBM, step_windows()):
@@ -231,6 +312,7 @@ def measure(r, x, wave, log):
         "hv_vds_past": past_p1db("hv_vds"),
         "vg": float(bias.group(1)),
         "vcg": float(bias.group(2)),
+        "stack": float(bias.group(3)),
     }
 
 
@@ -333,10 +415,51 @@ def write_results(results, chosen, path):
     path.write_text(head + begin + "\n" + "\n".join(note + table + trade) + "\n" + end + tail)
 
 
+def report_driver(results, units, floor, base):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    with open(base / "driver.csv", "w") as table:
+        table.write("r_ohm,x_ohm,drain_r_ohm,drain_x_ohm,gain_db,p1db_dbm,de_p1db_pct,idq_ma,"
+                    "lv_vgd_past_v,hv_vds_past_v,drain_peak_past_v\n")
+        for item in results:
+            table.write(f"{item['r']:g},{item['x']:g},{item['drain'].real:.2f},{item['drain'].imag:.2f},"
+                        f"{item['gain_ss']:.3f},{item['p1db']:.3f},{item['de_p1db']:.2f},"
+                        f"{1e3 * item['stack']:.2f},{item['lv_vgd_past']:.3f},{item['hv_vds_past']:.3f},"
+                        f"{item['drain_peak_past']:.3f}\n")
+    print(f"units = {units}")
+
+    # highest gain that holds the floor, else the power cell's rule
+    held = [item for item in results if floor is not None and item["p1db"] >= floor]
+    chosen = max(held, key=lambda item: item["gain_ss"]) if held else choose(results)
+    print(f"floor_held = {int(floor is None or bool(held))}")
+    print(f"r_opt_ohm = {chosen['r']:g}")
+    print(f"x_opt_ohm = {chosen['x']:g}")
+    print(f"drain_r_opt_ohm = {chosen['drain'].real:.2f}")
+    print(f"drain_x_opt_ohm = {chosen['drain'].imag:.2f}")
+    print(f"p1db_opt_dbm = {chosen['p1db']:.3f}")
+    print(f"gain_opt_db = {chosen['gain_ss']:.3f}")
+    print(f"de_opt_pct = {chosen['de_p1db']:.2f}")
+    print(f"pin_opt_dbm = {chosen['pin_p1db']:.3f}")
+    print(f"lv_vgd_opt_v = {chosen['lv_vgd_past']:.3f}")
+    print(f"hv_vds_opt_v = {chosen['hv_vds_past']:.3f}")
+    print(f"idq_ma = {1e3 * chosen['stack']:.2f}")
+    print(f"rail_ma = {1e3 * chosen['rail']:.3f}")
+    rail = re.search(r"(?im)^\.param\s+vbias\s*=\s*(\S+)", Path(os.environ["SIGNOFF_HEADER"]).read_text())
+    vbias = float(rail.group(1)) if rail else float("nan")
+    print(f"pdc_mw = {1e3 * (vdd * chosen['stack'] + vbias * chosen['rail']):.2f}")
+    print(f"gate_r_ohm = {chosen['gate'].real:.2f}")
+    print(f"gate_x_ohm = {chosen['gate'].imag:.2f}")
+    print(f"vg_v = {chosen['vg']:.4f}")
+    print(f"vcg_v = {chosen['vcg']:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--grid", choices=sorted(GRIDS), default="short")
     parser.add_argument("--points", help="R,X pairs such as 10,0:12,2 in place of a grid")
+    parser.add_argument("--units", type=int, help="an array of this many pa_unit in drv_core, in place of power_cell")
+    parser.add_argument("--core", type=Path, default=ROOT / "cells" / "drv_core.spice",
+                        help="with --units, a drv_core netlist in place of the cell's own")
+    parser.add_argument("--floor", type=float, help="with --units, the least P1dB in dBm of the chosen load")
     args = parser.parse_args()
     base = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -345,7 +468,7 @@ def main():
         points = [tuple(float(v) for v in pair.split(",")) for pair in args.points.split(":")]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda point: run_point(point, base), points))
+        results = list(pool.map(lambda point: run_point(point, base, args.units, args.core.resolve()), points))
 
     with open(base / "loadpull.csv", "w") as table:
         table.write("r_ohm,x_ohm,gain_db,p1db_dbm,pin_p1db_dbm,de_p1db_pct,idc_p1db_ma,v2_v1_p1db\n")
@@ -369,6 +492,10 @@ def main():
     print(f"gain_rmax_db = {highest['gain_ss']:.3f}")
     print(f"gain_rise_db = {highest['gain_ss'] - lowest['gain_ss']:.3f}")
     print(f"p1db_fall_db = {lowest['p1db'] - highest['p1db']:.3f}")
+
+    if args.units is not None:
+        report_driver(results, args.units, args.floor, base)
+        return
 
     chosen = choose(results)
     if any(math.isnan(chosen[key]) for key in ("drain_peak_past", "mid_peak_past", "lv_vgd_past", "hv_vds_past")):

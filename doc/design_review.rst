@@ -297,8 +297,12 @@ reattached.
      - The two-stage budget does not close: four scaled units give 10.3 dBm where the main stage at
        40 % current needs about 12.5 dBm of input.
      - serious
-     - Open. The driver sized by a load-pull of its own array, the two-stage P1dB row deciding.
-     - not built
+     - The driver is 8 pa_unit at a 17.4 + j15.5 ohm drain load, chosen by a load-pull of 6, 8 and 10
+       units at tt against the main stage's input P1dB in MODE low and the 80 mW budget
+       (doc/saupa2.rst, Budget). The two-stage P1dB is 17.88 dBm at tt and 16.12 dBm at slow, and the
+       gain 15.8 dB at tt and 11.3 dB at slow; the gain at slow and the stretch P1dB stay listed, with
+       three attempts at the driver's gain (doc/failures.rst, Two-stage gain).
+     - ``driver_loadpull`` at tt and slow; ``signoff run signoff/saupa2.toml``
    * - W3
      - The main stage in deep class AB raises the lv gate stress.
      - serious
@@ -312,8 +316,10 @@ reattached.
    * - W4
      - The outer K of a cascade cannot see an unstable inner stage.
      - serious
-     - Open. Each stage's loop shown at the interstage node and by a kick-and-ring transient.
-     - not built
+     - Row loop_* holds the product of the reflections looking each way under 1 from 0.5 to 20 GHz at
+       the driver's gate, both ends of the interstage and the main drain, and rows kick_* hold the
+       output spectrum after a kick at the driver's drain (doc/saupa2.rst, Stability).
+     - ``loop`` at three corners: 0.94 at most; ``kick`` at fast: -71.3 dBc at most
    * - W5
      - The K rows without the coupling have almost no P1dB to pay with.
      - serious
@@ -386,15 +392,19 @@ BENCH --corner CORNER``.
    * - Q3
      - saupa2's inner loop rows ran only with the grounds joined.
      - serious
-     - Open: saupa2 is not built yet.
-     - not built
+     - The loop and K rows run with the grounds apart (20 ohm of substrate) and joined (1 mohm), with
+       no bus coupling and 75 pH of main ground. The loop products hold in both; K at fast falls to
+       0.450 apart and 0.185 joined and stays listed (doc/failures.rst, Stability with the grounds
+       joined).
+     - ``loop`` and ``sparam`` at three corners, both ends of rsubstrate
    * - Q4
      - The kick-and-ring test kicked only at P1dB + 3 dB.
      - serious
-     - Open: saupa2 is not built yet.
-     - not built
+     - The kick runs at fast with no drive, at -7 dBm, the drive of greatest gain, and at 2.8 dBm,
+       3 dB past the input P1dB; a deliberately unstable copy fails all three limits.
+     - ``kick`` at fast: -139.7 dBm, -71.3 dBc and -94.6 dBc
    * - Q5
      - ``at = {temp = -20}`` on lv_vgd_typical_cold would move tt off 27 C.
      - serious
-     - The row is kept as it is, and the cold rows of H2 stand beside it.
-     - ``pout`` at tt, 27 C: 1.547 V (lv_vgd_typical_cold)
+     - The row is kept as it is, and the cold rows of H2 stand beside it, in saupa and in saupa2.
+     - ``pout`` at tt, 27 C: 1.550 V in saupa; 1.705 V in saupa2, listed with its cold rows

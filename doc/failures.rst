@@ -604,3 +604,42 @@ KLU the same two steps took 31 s, and 28 s with the gates tied. Every transient 
 (``.options klu``); the circuit is unchanged. On a clean
 clone's eight busy cores a pout run at tt or slow now takes about 10 minutes, and the pout bench's
 time-out is back at 20 minutes, the model bench's at 25.
+
+Main gate bias through the interstage coil
+------------------------------------------
+
+The first interstage network put its 0.75 nH shunt coil straight from RFG to ground, which shorted
+the main stage's gate feed: the main stack drew 0.32 mA. The coil now returns through 8 pF, which
+keeps the gate bias off it and leaves the arm inductive at f0.
+
+Two-stage gain
+--------------
+
+saupa2 must give 15 dB of small-signal gain at every corner. With the driver of 8 pa_unit it gives
+15.8 dB at tt and 11.2 dB at slow (sparam at tt and slow), because the driver gives only 8.15 dB at
+tt and 6.30 dB at slow at its chosen load and the main stage 6.8 dB and 4.6 dB in MODE low. Three
+attempts were load-pulled and run in the whole amplifier:
+
+#. The unit count. 6, 8 and 10 units at their best loads give 7.90, 8.15 and 8.10 dB at tt, so the
+   count sets the P1dB and the power, not the gain.
+#. A cascode-gate bypass resonant at 5.8 GHz (10 pF with 75 pH in series). It gives 9.17 dB at tt and
+   7.30 dB at slow and keeps saupa2's K at fast at 1.44, 3.2 dB short of the gain needed at slow.
+#. A smaller gate resistor in the driver's units. Each pa_unit has 212 ohm, which makes the array's
+   input about 30 ohm resistive. 100, 74 and 50 ohm give 8.72, 10.76 (with the resonant bypass) and
+   10.51 dB at slow, enough for 15 dB, but pull saupa2's K at fast to 0.98, 0.15 and 0.17 near 5.4 GHz
+   with the driver's ground on four downbonds (0.1 nH). With 0.05 nH the K returns to 1.90, 1.11 and
+   1.15.
+
+The driver keeps the drawn unit and the plain bypass, and gain_two_stage and function_two_stage stay
+listed at slow until the driver's ground and unit are settled together.
+
+Stability with the grounds joined
+---------------------------------
+
+With no bus coupling and 75 pH of main ground, saupa2's K at fast falls to 0.45 near 5.4 GHz with the
+grounds apart and to 0.18 with them joined; with the default coupling and ground it is 1.78 apart and
+0.78 joined. The main stage's output current then moves the driver's input ground: S12 rises from
+-46 to -36 dB and S22 reaches about 0 dB near 5.4 GHz. A damping resistor at the main gate or at the
+driver's drain reached only K 0.46 for 2 dB of gain. The loop products at every node stay under 1 in
+every case (0.94 at most, at the main drain), so no loop can grow at those nodes between 50 ohm
+terminations, but the outer ports are not unconditionally stable; k_bare stays listed.

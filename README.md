@@ -128,6 +128,44 @@ estimate.
 
 ![pa_core layout](doc/figures/pa_core_layout.png)
 
+## Two-stage saupa2
+
+saupa2 is a second product built from the same cells: a driver of 8 pa_unit cascodes with its own bias
+generator in MODE high (drv_core), before the drawn pa_core with MODE tied low, for more gain with the
+main stage in deep class AB. The driver and its input match have a supply, VDDD, and a ground, VSSD,
+on bonds of their own. `doc/saupa2.rst` gives its budget, the driver's load-pull, its stability
+benches and its MIM area.
+
+```
+   VBIAS  EN                                               VDD           VDDD
+     |     |                                                |              |
+     | +---+----------+          +---------------+          |              |
+     +-| drv_core     |          | pa_core       | MODE = VSS              |
+     | | bias_gen,    |          | bias_gen,     |          |              |
+     | | 8 x pa_unit  |          | 20 x pa_unit  |          |              |
+     | +--+-------+---+          +--+--------+---+          |              |
+     |    |       |                 |        |              |              |
+   RFIN -bond- in_match2 -- RFGD  DRND -- interstage -- RFG  DRN -- wires -- out_match -bond- RFOUT
+```
+
+From `signoff run signoff/saupa2.toml` in the clean-clone run of `make test`; the driver and the
+networks are on their schematics, pa_core is its extraction:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| P1dB at 5.8 GHz | at least 15 dBm; 18 dBm at tt | 17.88 | 16.12 | 18.50 |
+| S21 at 5.8 GHz | at least 15 dB | 15.80 | 11.26 | 19.70 |
+| drain efficiency at P1dB, both stacks | at least 18 % | 22.29 | 17.84 | 24.17 |
+| power-added efficiency at P1dB | at least 25 % at tt | 21.54 |  |  |
+| worst S11, 5.15 to 5.85 GHz | at most -8 dB | -11.03 | -11.40 | -9.58 |
+| least K, 0.5 to 20 GHz | above 1 | 3.088 | 5.698 | 1.775 |
+| lv Vgs at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.526 | 1.806 |
+| quiescent power | at most 80 mW | 72.76 |  |  |
+
+The gain at slow, the P1dB and power-added efficiency at tt, the drain efficiency at slow, the lv gate
+of the main stage in MODE low at fast and when cold, and K with no bus coupling at fast are not met yet
+and are listed in `signoff/pending`, with the model of saupa2, which is not built yet.
+
 ## Use
 
 On a fresh machine with the tools below, these two commands do all the set-up they need (the Python
@@ -158,7 +196,7 @@ files under `build/touchstone/`, with the package stated in their comment lines,
 | KLayout 0.30 with the kit's PCells, Magic and Netgen | drawing, DRC, extraction and LVS of the core |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices, models and corners |
 | Python 3.11 with numpy, scipy, scikit-rf, matplotlib, pillow, pytest | measurements, the model and its records (`saupa/`), plots and tests |
-| `signoff` | the project's sign-off: `signoff run signoff/saupa.toml` and `signoff/pa_core.toml` |
+| `signoff` | the project's sign-off: `signoff run signoff/saupa.toml`, `signoff/saupa2.toml` and `signoff/pa_core.toml` |
 
 `signoff` judges every row of the specification at every corner. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -167,10 +205,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: pa_unit, power_cell, bias_gen, pa_core, in_match, out_match, saupa, and the core's wire loads (written by the layout script) |
+| `cells/` | one SPICE subcircuit a block: pa_unit, power_cell, bias_gen, pa_core, in_match, out_match, saupa, and the core's wire loads (written by the layout script); drv_cell, drv_core, in_match2, interstage and saupa2 of the two-stage amplifier |
 | `layout/` | the layout scripts of pa_core and bias_gen, and the finger merge of the extraction |
-| `benches/` | the package that every bench includes; ngspice decks and their post scripts: sparam, pout, function, idle, dciv, drain_z, loadpull, core_idle; the model bench; the crossings, records, curves, Touchstone files and datasheet tables |
+| `benches/` | the package that every bench includes; ngspice decks and their post scripts: sparam, pout, function, idle, dciv, drain_z, loadpull, core_idle; the model bench; the crossings, records, curves, Touchstone files and datasheet tables; saupa2's package and its sparam2, pout2, function2, idle2, loop2 and kick2 decks |
 | `saupa/` | measurements (fundamental power by FFT, P1dB, gain, efficiency, K and delta, worst-of picks) and the behavioural model |
 | `signoff/` | the sign-off configuration, the limits of the specification and the pending list |
-| `doc/` | datasheet, drawn core, corners and crossings, load-pull, design review and design failures |
+| `doc/` | datasheet, drawn core, corners and crossings, load-pull, the two-stage amplifier, design review and design failures |
 | `tests/` | pytest cases of the measurements and the finger merge, and the planted fault patches |
