@@ -3,7 +3,8 @@ Corners and crossings
 
 Every row of the specification is judged at three corners of process, passives, supply and
 temperature. The locked stress rows move slow and fast to 85 C, the project's rows lv_vgs_cold and
-lv_vgd_cold move every corner to -20 C, and the start-up row runs both ends of the temperature range.
+lv_vgd_cold move tt and slow to -20 C, where fast already is, and the start-up row runs both ends of
+the temperature range.
 
 ======  ========  ========  =====  ======  =========
 Corner  Process   Passives  VDD    VBIAS   Temp

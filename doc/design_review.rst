@@ -354,8 +354,9 @@ BENCH --corner CORNER``.
    * - H2
      - The lv gate stress is worst cold, and lv_vgd_typical_cold does not judge tt or slow at -20 C.
      - serious
-     - Rows lv_vgs_cold and lv_vgd_cold hold lv Vgs and Vgd at P1dB + 3 dB at -20 C at every corner;
-       lv_vgd_typical_cold is kept.
+     - Rows lv_vgs_cold and lv_vgd_cold hold lv Vgs and Vgd at P1dB + 3 dB at -20 C at tt and slow,
+       and lv_vgs_typical_cold and lv_vgd_typical_cold at tt, 27 C and at fast, whose own temperature
+       is -20 C.
      - ``pout`` at tt, slow and fast, -20 C: at most 1.579 V (slow, -20 C)
    * - H3
      - The model bench starts its second ngspice run when a core looks idle, so its order depends on

@@ -515,6 +515,10 @@ listed in ``signoff/pending``. With a fixed plan for the model bench, both runs 
 spec check would end with the last pout run, by an estimate from this run's folders about 5 minutes
 sooner.
 
+The repeat at fast is gone: the cold rows now run at tt and slow, and the rows lv_vgs_typical_cold
+and lv_vgd_typical_cold judge fast at its own -20 C, so every corner and temperature is still held
+with one pout run fewer in each configuration.
+
 
 Odd feed against the dummies of a mirror group
 ----------------------------------------------
