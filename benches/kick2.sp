@@ -2,6 +2,7 @@ saupa2 kick and ring at three drive levels
 
 .include cells/pa_unit.spice
 .include cells/bias_gen.spice
+.include cells/drv_unit.spice
 .include cells/drv_cell.spice
 .include cells/drv_core.spice
 .include cells/pa_core.spice
@@ -12,7 +13,7 @@ saupa2 kick and ring at three drive levels
 .include cells/saupa2.spice
 .include benches/package2.spice
 
-.param f0=5.8g pin=-7 driven=0 tkick=30n
+.param f0=5.8g pin=-12 driven=0 tkick=30n
 
 * supplies, enable and load
 Vsupply supply 0 {vdd}
@@ -43,12 +44,12 @@ wrdata kick_quiet.txt v(load)
 * drive levels in available dBm, from the pout staircase of saupa2 at fast, -20 C: the step of greatest
 * gain, then 3 dB past the input P1dB
 alterparam driven = 1
-alterparam pin = -7
+alterparam pin = -12
 reset
 tran 2p 72n 0 4p
 wrdata kick_gain.txt v(load)
 
-alterparam pin = 2.8
+alterparam pin = -1.2
 reset
 tran 2p 72n 0 4p
 wrdata kick_compressed.txt v(load)

@@ -90,7 +90,7 @@ def drain_load(r, x, units):
 
 
 def driver_array(folder, units):
-    lines = [".subckt drv_cell G D CG S"] + [f"X{index} G D CG S pa_unit" for index in range(1, units + 1)]
+    lines = [".subckt drv_cell G D CG S"] + [f"X{index} G D CG S drv_unit" for index in range(1, units + 1)]
     path = folder / "drv_cell.spice"
     path.write_text("\n".join(lines + [".ends"]) + "\n")
     return path
@@ -456,7 +456,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--grid", choices=sorted(GRIDS), default="short")
     parser.add_argument("--points", help="R,X pairs such as 10,0:12,2 in place of a grid")
-    parser.add_argument("--units", type=int, help="an array of this many pa_unit in drv_core, in place of power_cell")
+    parser.add_argument("--units", type=int, help="an array of this many drv_unit in drv_core, in place of power_cell")
     parser.add_argument("--core", type=Path, default=ROOT / "cells" / "drv_core.spice",
                         help="with --units, a drv_core netlist in place of the cell's own")
     parser.add_argument("--floor", type=float, help="with --units, the least P1dB in dBm of the chosen load")

@@ -2,6 +2,7 @@ saupa2 stability of each stage at the nodes between blocks, 0.5 to 20 GHz
 
 .include cells/pa_unit.spice
 .include cells/bias_gen.spice
+.include cells/drv_unit.spice
 .include cells/drv_cell.spice
 .include cells/drv_core.spice
 .include cells/pa_core.spice
@@ -18,7 +19,7 @@ saupa2 stability of each stage at the nodes between blocks, 0.5 to 20 GHz
 .subckt saupa2_cut RFIN RFOUT VDD VDDD VBIAS EN VSS VSSD
 Xinput RFIN gate_left VSSD in_match2
 Xdriver gate_right driver_drain_left VDDD VBIAS EN VSSD drv_core
-Xinterstage driver_drain_right main_gate_left VDDD VSS interstage
+Xinterstage driver_drain_right main_gate_left VDDD VSS VSSD interstage
 Xcore main_gate_right ARRAY_DRN VDD VBIAS EN VSS ARRAY_VSS pa_core
 Xwires ARRAY_DRN drain_left ARRAY_VSS VSS pa_core_wires
 Xoutput drain_right RFOUT VDD VSS out_match

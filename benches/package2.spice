@@ -1,8 +1,8 @@
 * package of the two-stage amplifier, included by its benches
-* lground is eight 0.4 nH downbonds in parallel under the main stage, ldriverground four under the driver
+* lground is eight 0.4 nH downbonds in parallel under the main stage, ldriverground eight under the driver
 * rsubstrate estimates the substrate between the two cores' tie rings, and a value near zero joins the grounds
 .param lbond=0.5n cpad=60f lsupply=1n lground=50p
-.param ldriversupply=1n ldriverground=0.1n rsubstrate=20
+.param ldriversupply=1n ldriverground=0.05n rsubstrate=20
 
 .subckt package2 RFIN_PIN RFIN RFOUT RFOUT_PIN SUPPLY VDD DRIVERSUPPLY VDDD BIASRAIL VBIAS CHIPGND DRIVERGND
 Lbondin RFIN_PIN RFIN {lbond}

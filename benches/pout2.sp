@@ -2,6 +2,7 @@ saupa2 output power, efficiency and device stress at 5.8 GHz
 
 .include cells/pa_unit.spice
 .include cells/bias_gen.spice
+.include cells/drv_unit.spice
 .include cells/drv_cell.spice
 .include cells/drv_core.spice
 .include cells/pa_core.spice

@@ -297,11 +297,11 @@ reattached.
      - The two-stage budget does not close: four scaled units give 10.3 dBm where the main stage at
        40 % current needs about 12.5 dBm of input.
      - serious
-     - The driver is 8 pa_unit at a 17.4 + j15.5 ohm drain load, chosen by a load-pull of 6, 8 and 10
-       units at tt against the main stage's input P1dB in MODE low and the 80 mW budget
-       (doc/saupa2.rst, Budget). The two-stage P1dB is 17.88 dBm at tt and 16.12 dBm at slow, and the
-       gain 15.8 dB at tt and 11.3 dB at slow; the gain at slow and the stretch P1dB stay listed, with
-       three attempts at the driver's gain (doc/failures.rst, Two-stage gain).
+     - The driver is 8 cascodes at a 17.4 + j15.5 ohm drain load, chosen by a load-pull of 6, 8 and 10
+       pa_unit at tt against the main stage's input P1dB in MODE low and the 80 mW budget
+       (doc/saupa2.rst, Budget). Its units have a 60 ohm gate resistor in place of 212 ohm (drv_unit),
+       with its ground on eight downbonds, so the two-stage gain is 20.2 dB at tt and 15.8 dB at slow
+       and the P1dB 18.10 dBm at tt (doc/failures.rst, Two-stage gain).
      - ``driver_loadpull`` at tt and slow; ``signoff run signoff/saupa2.toml``
    * - W3
      - The main stage in deep class AB raises the lv gate stress.
@@ -401,9 +401,9 @@ BENCH --corner CORNER``.
    * - Q4
      - The kick-and-ring test kicked only at P1dB + 3 dB.
      - serious
-     - The kick runs at fast with no drive, at -7 dBm, the drive of greatest gain, and at 2.8 dBm,
+     - The kick runs at fast with no drive, at -12 dBm, the drive of greatest gain, and at -1.2 dBm,
        3 dB past the input P1dB; a deliberately unstable copy fails all three limits.
-     - ``kick`` at fast: -139.7 dBm, -71.3 dBc and -94.6 dBc
+     - ``kick`` at fast: -141.7 dBm, -83.6 dBc and -84.9 dBc
    * - Q5
      - ``at = {temp = -20}`` on lv_vgd_typical_cold would move tt off 27 C.
      - serious

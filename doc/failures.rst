@@ -619,8 +619,8 @@ keeps the gate bias off it and leaves the arm inductive at f0.
 Two-stage gain
 --------------
 
-saupa2 must give 15 dB of small-signal gain at every corner. With the driver of 8 pa_unit it gives
-15.8 dB at tt and 11.2 dB at slow (sparam at tt and slow), because the driver gives only 8.15 dB at
+saupa2 must give 15 dB of small-signal gain at every corner. With the driver of 8 pa_unit it gave
+15.8 dB at tt and 11.2 dB at slow (sparam at tt and slow), because the driver gave only 8.15 dB at
 tt and 6.30 dB at slow at its chosen load and the main stage 6.8 dB and 4.6 dB in MODE low. Three
 attempts were load-pulled and run in the whole amplifier:
 
@@ -634,16 +634,118 @@ attempts were load-pulled and run in the whole amplifier:
    with the driver's ground on four downbonds (0.1 nH). With 0.05 nH the K returns to 1.90, 1.11 and
    1.15.
 
-The driver keeps the drawn unit and the plain bypass, and gain_two_stage and function_two_stage stay
-listed at slow until the driver's ground and unit are settled together.
+With the driver's ground on eight downbonds (0.05 nH), the driver got a unit of its own, drv_unit,
+and the copies were run again in saupa2 (sparam at tt, slow and fast, with and without no bus
+coupling and 75 pH of main ground). S21 at 5.8 GHz and the least K at fast:
+
+=========================================  =====================  ========  ==========  ==========
+Driver and networks                        S21, tt / slow / fast  K, fast   K, fast,    K, fast,
+                                           (dB)                             apart       joined
+=========================================  =====================  ========  ==========  ==========
+pa_unit, 0.1 nH (as before)                15.80 / 11.26 / 19.70  1.78      0.45        0.18
+100 ohm                                    18.09 / 13.65 / 21.85  1.88      0.16        -0.04
+74 ohm and resonant bypass                 19.78 / 15.28 / 23.61  1.00      -0.34       -0.38
+50 ohm                                     19.55 / 15.11 / 23.28  1.11      -0.25       -0.43
+pa_unit, shunt arm on VSSD                 fast only: 18.92       8.69      6.46        0.53
+100 ohm, shunt arm on VSSD, matched        17.74 / 13.41 / 21.27  6.35      4.41        -0.03
+74 ohm, resonant bypass, the same          19.67 / 15.29 / 23.23  4.28      3.13        -0.24
+50 ohm, the same                           19.65 / 15.28 / 23.15  4.60      3.23        -0.22
+50 ohm, resonant bypass, the same          20.78 / 16.36 / 24.33  3.30      2.48        -0.34
+60 ohm, resonant bypass, the same          20.25 / 15.85 / 23.80  3.73      2.77        -0.31
+=========================================  =====================  ========  ==========  ==========
+
+The first four keep in_match2 as it was, so part of their gain is lost to S11 of -4 to -7 dB. The
+apart case showed the mechanism: with an ideal ground under the interstage's shunt arm alone, K at
+fast rose from 0.45 to 3.6, so the main stage's output current through the VSS downbonds drove the
+main gate through that arm. The arm now returns to VSSD. "Matched" is in_match2 refitted to the
+smaller gate resistance with a 0.33 nH series coil, which holds S11 under -9 dB at every corner
+without a larger dc block. The last copy is the product: the 74 ohm copy left 0.3 dB over 15 dB at
+slow, and the 50 ohm copy with the resonant bypass held S11 at slow to -8.3 dB.
 
 Stability with the grounds joined
 ---------------------------------
 
-With no bus coupling and 75 pH of main ground, saupa2's K at fast falls to 0.45 near 5.4 GHz with the
-grounds apart and to 0.18 with them joined; with the default coupling and ground it is 1.78 apart and
-0.78 joined. The main stage's output current then moves the driver's input ground: S12 rises from
--46 to -36 dB and S22 reaches about 0 dB near 5.4 GHz. A damping resistor at the main gate or at the
-driver's drain reached only K 0.46 for 2 dB of gain. The loop products at every node stay under 1 in
-every case (0.94 at most, at the main drain), so no loop can grow at those nodes between 50 ohm
-terminations, but the outer ports are not unconditionally stable; k_bare stays listed.
+With no bus coupling and 75 pH of main ground, saupa2's K with pa_unit fell to 0.45 at fast near
+5.4 GHz with the grounds apart and to 0.18 with them joined; with the default coupling and ground it
+was 1.78 apart and 0.78 joined. The apart case is cured by the interstage's shunt arm on VSSD (Two-stage
+gain). With the grounds joined the two grounds are one node over the parallel downbonds, and the main
+stage's output current through them moves the driver's input ground: S12 rises from -52 to -36 dB and
+S22 reaches -0.7 dB near 5.5 GHz. With the product's driver, K joined is 0.40 at tt, 1.91 at slow and
+-0.31 at fast. Tried with that driver, K joined at tt and at fast:
+
+- the driver's ground on 12, 16 and 32 downbonds: 0.75 and -0.12, 1.05 and 0.03, 2.05 and 0.58;
+- 200 and 100 ohm across the interstage choke: 0.78 and -0.09, 1.14 and 0.12, for 1.5 and 2.7 dB of
+  gain at slow;
+- 5 ohm in place of 1.3 ohm in the interstage's shunt arm: 0.77 and -0.09, for 1.6 dB.
+- six units with a 1.18 nH choke and in_match2 refitted (1.21 nH shunt, 0.57 nH series): 0.47 and
+  -0.28, with S21 at slow 14.83 dB, under 15 dB; before the refit, with S11 up to -4.5 dB, 1.43 and
+  0.54, so the lower K follows the gain.
+
+With pa_unit, ideal grounds under parts of the circuit, the grounds joined at fast, gave K 1.21 for
+the driver's sources, 1.39 for the whole interstage and -0.55 for the input match's shunt coil, so the
+coupling is through the driver's sources and the interstage, not through the input match's ground.
+The loop products at every node stay under 1 in every case (0.96 at most, at the main drain), so no
+loop can grow at those nodes between 50 ohm terminations, but the outer ports are not
+unconditionally stable with the grounds joined; k_bare stays listed.
+
+Operating point of the two stages
+---------------------------------
+
+With the driver of 8 pa_unit, saupa2 missed P1dB at tt (17.88 dBm against 18), PAE at tt (21.54 %
+against 25) and the main stage's lv gate at P1dB + 3 dB (1.705 V at tt and 1.806 V at fast, 85 C,
+against 1.6 V) with 72.76 mW of quiescent power. The share of MODE low, the driver's size and mode, the interstage ratio and VCG were each moved in
+pout runs on the extracted main core, at tt, 27 C and at fast, 85 C, 2.0 V. The stack currents are the
+deck's operating point at tt, and the quiescent power is taken from them with the bias rail; for the
+drawn circuit that gives 72.75 mW, as idle does.
+
+=========================================  ==========  ====  =====  =====  =====  =====  ======
+Change                                     Main, drv   Pq    Gain   P1dB   PAE    lv tt  lv hot
+                                           (mA)        (mW)  (dB)   (dBm)  (%)    (V)    (V)
+=========================================  ==========  ====  =====  =====  =====  =====  ======
+6 units, choke 1.18 nH                     21.5, 11.7  65.6  14.73  17.93  22.08  1.687
+8 units in MODE low                        21.5, 8.8   59.5  12.09  18.19  20.63  1.837
+7, 9, 5 cut, 8 units in MODE low           24.7, 10.1  68.2  14.04  18.08  21.45  1.730
+6, 8, 4 cut                                26.7, 15.5  82.7  17.27  17.69  21.75  1.605
+6, 8, 4 cut, 1.0 pF series, choke 0.80 nH  26.7, 15.5  82.7  17.81  17.32  21.28  1.528
+6, 8, 4 cut, 6 units, choke 1.18 nH        26.7, 11.7  75.5  16.25  17.76  22.32  1.616  1.664
+6, 8, 4 cut, 8 units in MODE low           26.7, 10.8  73.5  15.08  17.98  21.73  1.680
+5, 6, 4 cut, 5 units, choke 1.39 nH        28.7, 9.8   75.8  15.81  17.69  22.46  1.555  1.628
+as above, XRclamp 85 um                    28.2, 9.6   74.5  15.52  17.44  21.93  1.489  1.611
+as above, XRclamp 80 um                                                                  1.549
+as above, XRclamp 75 um                    27.0, 9.3   71.6  14.87  16.51  19.72  1.346  1.473
+drawn cut and driver, XRclamp 75 um        20.2, 14.7  68.6  14.69  16.85  19.26  1.489  1.665
+=========================================  ==========  ====  =====  =====  =====  =====  ======
+
+Cut counts are those of the constant-gm, threshold and supply feeds; the drawn cut is 9, 11 and 6. The
+gain is that of the -20 dBm step, the reference of P1dB, and lv hot is at fast, 85 C. The 0.80 nH choke
+and 1.0 pF series capacitor bring the ratio of main gate to driver drain voltage from 0.90 to 0.78. A
+shorter XRclamp lowers VCG in both bias generators, in the schematic and the extraction alike: 85, 80
+and 75 um take 0.05, 0.11 and 0.17 V off it at fast, 85 C. At tt, -20 C the 5, 6, 4 cut with 5 units
+gives 1.504 V, 18.05 dBm and 24.31 %.
+
+In every run the lv peak is the main unit's gate-drain voltage with the gate at its trough and the mid
+node at its off level, VCG less an hv threshold: with 6 units at tt the gate reaches -0.63 V and the mid
+node 1.15 V, while the crest gives 1.48 V. The mid node's off level is 1.14 V at tt and 1.32 V at fast,
+85 C, which is why hot is worse. VG hardly follows the share (0.570, 0.592 and 0.600 V at 21.5, 26.7 and
+28.7 mA), so the share acts through the gate swing that the stage needs for a given output.
+
+The main stage saturates near 18.3 dBm whatever drives it. P1dB is taken against the gain of the -20 dBm
+step, so it rises with the gain expansion of either stage, that is with less current in the main stage or
+in the driver, and the gate swing at the stress step rises with it. Each lever trades one for the other:
+from 17.98 dBm at 1.680 V to 17.69 dBm at 1.555 V at tt. The first point under 1.6 V at fast, 85 C, the
+5, 6, 4 cut with XRclamp 80 um, lies between 17.44 and 16.51 dBm at tt. No change met P1dB and the lv
+rows together.
+
+PAE cannot reach 25 % with these levers. At P1dB and the drawn VCG the main stage draws 200 to 225 mW for
+54 to 66 mW of output, 27 to 29 % drain efficiency, and gains about 6 dB, so its gate takes about 15 mW.
+For 25 % at 18 dBm both stacks may draw about 240 mW, which leaves the driver about 20 mW for those 15 mW;
+the least a driver drew at P1dB was 42 mW, with 5 units. The main stage's own efficiency, set by its load
+line in out_match, is the lever left.
+
+The circuit keeps its 9, 11 and 6 cut fingers. A share above 60 % would also leave the window of
+pa_core's mode_low_share row, 0.52 to 0.60.
+
+The driver of drv_unit (Two-stage gain) moves along the same trade at a higher gain. Its two-stage
+P1dB at tt is 18.10 dBm and its PAE 22.83 %, but the driver no longer compresses before the main stage,
+so 3 dB past P1dB the main gate swings further: 1.822 V at tt, 1.874 V at fast, 85 C and 1.645 V at
+slow, 85 C, where the driver of pa_unit gave 1.526 V.

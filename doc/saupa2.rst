@@ -3,10 +3,11 @@ Two-stage amplifier, saupa2
 
 saupa2 puts a driver before the main stage for more gain, with the main stage in deep class AB. The
 main stage is the drawn pa_core of the single stage with MODE tied low, so it carries 56 % of its
-class-AB current. The driver, drv_core, is an array of 8 pa_unit cascodes with a bias generator of its
-own in MODE high. The interstage network resonates the driver's drain, blocks its dc from the main
-gate and carries the driver's supply bypass. The driver and its input match sit on a ground of their
-own, VSSD, which the substrate joins to the main ground VSS on the chip.
+class-AB current. The driver, drv_core, is an array of 8 drv_unit cascodes, pa_unit with a smaller
+gate resistor, with a bias generator of its own in MODE high. The interstage network resonates the
+driver's drain, blocks its dc from the main gate and carries the driver's supply bypass. The driver,
+its input match and the interstage's shunt arm at the main gate sit on a ground of their own, VSSD,
+which the substrate joins to the main ground VSS on the chip.
 
 ::
 
@@ -35,7 +36,7 @@ VDDD   driver's stack supply, on a bond of its own, same range
 VBIAS  bias rail of both stages, 1.08 to 1.32 V
 EN     enable of both stages, CMOS on VBIAS
 VSS    main stage's ground, eight downbonds
-VSSD   driver's ground, four downbonds
+VSSD   driver's ground, eight downbonds
 =====  ======================================================================
 
 Cells
@@ -44,24 +45,27 @@ Cells
 ===============  ==============================================================================
 Cell             Content
 ===============  ==============================================================================
-drv_cell         8 pa_unit in parallel
-drv_core         bias_gen with MODE high, drv_cell, a 3.3 kohm gate feed, a 10 pF and 1 ohm
-                 cascode-gate bypass in two branches
-in_match2        1.6 nH shunt coil at the pad, 8 pF series capacitor (the dc block)
+drv_unit         pa_unit's two devices with a 60 ohm gate resistor in place of 212 ohm
+drv_cell         8 drv_unit in parallel
+drv_core         bias_gen with MODE high, drv_cell, a 3.3 kohm gate feed, a 10 pF, 75 pH and
+                 1 ohm cascode-gate bypass in two branches, resonant at 5.8 GHz
+in_match2        0.98 nH shunt coil at the pad, 0.33 nH series coil and 8 pF series capacitor
+                 (the dc block)
 interstage       0.90 nH choke from VDDD, 1.98 pF series capacitor (the dc block), 0.75 nH and
-                 8 pF shunt arm at RFG, 16 pF VDDD bypass, 8 ohm and 24 pF snubber
+                 8 pF shunt arm at RFG to VSSD, 16 pF VDDD bypass, 8 ohm and 24 pF snubber
 saupa2           the cells above, pa_core with MODE tied to VSS, its bus wires and out_match
 ===============  ==============================================================================
 
 Coils are ideal with a series resistor for Q 20 at 5.5 GHz. The package, ``benches/package2.spice``,
-adds to the single stage's package a 1 nH bond for VDDD, 0.1 nH of downbonds for VSSD and the
+adds to the single stage's package a 1 nH bond for VDDD, 0.05 nH of downbonds for VSSD and the
 resistor ``rsubstrate`` between the two chip grounds. Its 20 ohm is an estimate of the substrate
 between the two cores' tie rings; the stability rows also run with 1 mohm, the grounds joined.
 
 The driver stays on its schematic. It will be drawn by the layout script of pa_core, as one more
-row of the same unit cell: its 8 units in a row beside the bias generator, the gate feed and the
-cascode-gate bypass at the row's ends, its ground ring tied to VSSD pads of its own, and its drain
-bus leaving on the side that faces the interstage network.
+row of the same unit cell with a wider gate resistor: its 8 units in a row beside the bias generator,
+the gate feed and the cascode-gate bypass with its two coils at the row's ends, its ground ring tied
+to eight VSSD downbonds of its own, and its drain bus leaving on the side that faces the interstage
+network, whose shunt arm ties to the same ring.
 
 Budget
 ------
@@ -89,11 +93,11 @@ Six units fall short of the main stage's input P1dB at tt, and ten add 0.3 dB of
 slow, 85 C the chosen driver gives 11.53 dBm and 6.30 dB, so the two-stage P1dB at slow is set by
 the driver, not by the main stage.
 
-The driver's gain is held down by the 212 ohm gate resistor of each pa_unit, so the array's input
-is about 30 ohm resistive. That resistor was chosen for the single stage, whose input and output loops
-share one ground bus. Copies of the driver with a smaller resistor, or with a cascode-gate bypass
-resonant at 5.8 GHz (10 pF with 75 pH), were load-pulled at the same 35 ohm and run in the whole
-amplifier:
+With pa_unit, the driver's gain is held down by the 212 ohm gate resistor of each unit, so the
+array's input is about 30 ohm resistive. That resistor was chosen for the single stage, whose input
+and output loops share one ground bus. Copies of the driver with a smaller resistor, or with a
+cascode-gate bypass resonant at 5.8 GHz (10 pF with 75 pH), were load-pulled at the same 35 ohm and
+run in the whole amplifier:
 
 =============================  ===============  ===============  ================  =============
 Driver copy                    Gain, tt / slow  P1dB, tt / slow  K of saupa2,      K of saupa2,
@@ -107,8 +111,16 @@ resonant bypass                9.17 / 7.30      13.49 / 12.24    1.44
 =============================  ===============  ===============  ================  =============
 
 Each smaller gate resistor pulls the whole amplifier's K under 1 near 5.4 GHz with the driver's
-ground on four downbonds, and a driver ground of half that inductance restores it. The product keeps
-the drawn unit until the driver's ground is settled (doc/failures.rst, Two-stage gain).
+ground on four downbonds, and a driver ground of half that inductance restores it. The driver's
+ground therefore has eight downbonds, and the driver has a unit of its own, drv_unit, with a 60 ohm
+gate resistor and the resonant bypass, between the 74 ohm and 50 ohm copies above. Its input, about
+11 - j31 ohm, takes a 0.33 nH series coil beside the dc block in in_match2. The interstage's shunt arm
+returns to VSSD: on VSS the main stage's output current through the VSS downbonds drove the main gate
+through that arm, which pulled K with no bus coupling and the grounds apart to 0.45 at fast even
+with the drawn unit. saupa2 then gives 20.2, 15.8 and 23.8 dB of S21 at tt, slow and fast, with K
+over 3.7 at every corner, and over 2.7 with no bus coupling and the grounds apart (doc/failures.rst,
+Two-stage gain). On its own, at tt and the 35 ohm tuner (``driver_loadpull``), the driver of
+drv_unit gives 12.99 dB and 12.95 dBm, against 8.15 dB and 13.05 dBm with pa_unit.
 
 .. results begin
 
@@ -165,14 +177,14 @@ product under 1 at every frequency leaves no loop at that node that can grow. Th
 that the cut copy holds the same blocks on the same nodes as ``cells/saupa2.spice``.
 
 ``kick`` kicks the driver's drain with 20 mA for 30 ps at fast, where the gain is highest, with no
-drive, at -7 dBm (the drive of greatest gain on the pout staircase at fast) and at 2.8 dBm (3 dB past
+drive, at -12 dBm (the drive of greatest gain on the pout staircase at fast) and at -1.2 dBm (3 dB past
 the input P1dB at fast), and takes the output spectrum over the 40 ns after the kick with a
 Blackman-Harris window. Lines within 200 MHz of f0 and its harmonics are left out. A copy of saupa2
 with the driver's gate resistors at 0.1 ohm and 5 nH in place of its cascode-gate bypass resistors
 gave -53.4 dBm with no drive and -9.3 dBc at 8.7 GHz under both drives, so each of the three limits
 can fail. The planted fault driver_bypass_coil, with 1.5 nH in place of those resistors alone,
-oscillates at 4.68 GHz: 17.1 dBm with no drive and 18.9 dBc at -7 dBm, while the drive 3 dB past
-P1dB quenches it (-81.5 dBc).
+oscillates at 4.65 GHz: 16.7 dBm with no drive and 20.5 dBc at -12 dBm, while the drive 3 dB past
+P1dB quenches it (-71.9 dBc).
 
 MIM area
 --------

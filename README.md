@@ -130,10 +130,10 @@ estimate.
 
 ## Two-stage saupa2
 
-saupa2 is a second product built from the same cells: a driver of 8 pa_unit cascodes with its own bias
-generator in MODE high (drv_core), before the drawn pa_core with MODE tied low, for more gain with the
-main stage in deep class AB. The driver and its input match have a supply, VDDD, and a ground, VSSD,
-on bonds of their own. `doc/saupa2.rst` gives its budget, the driver's load-pull, its stability
+saupa2 is a second product built from the same cells: a driver of 8 cascodes (drv_unit, pa_unit with a
+60 ohm gate resistor) with its own bias generator in MODE high (drv_core), before the drawn pa_core with
+MODE tied low, for more gain with the main stage in deep class AB. The driver and its input match have
+a supply, VDDD, and a ground, VSSD, on bonds of their own. `doc/saupa2.rst` gives its budget, the driver's load-pull, its stability
 benches and its MIM area.
 
 ```
@@ -205,7 +205,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: pa_unit, power_cell, bias_gen, pa_core, in_match, out_match, saupa, and the core's wire loads (written by the layout script); drv_cell, drv_core, in_match2, interstage and saupa2 of the two-stage amplifier |
+| `cells/` | one SPICE subcircuit a block: pa_unit, power_cell, bias_gen, pa_core, in_match, out_match, saupa, and the core's wire loads (written by the layout script); drv_unit, drv_cell, drv_core, in_match2, interstage and saupa2 of the two-stage amplifier |
 | `layout/` | the layout scripts of pa_core and bias_gen, and the finger merge of the extraction |
 | `benches/` | the package that every bench includes; ngspice decks and their post scripts: sparam, pout, function, idle, dciv, drain_z, loadpull, core_idle; the model bench; the crossings, records, curves, Touchstone files and datasheet tables; saupa2's package and its sparam2, pout2, function2, idle2, loop2 and kick2 decks |
 | `saupa/` | measurements (fundamental power by FFT, P1dB, gain, efficiency, K and delta, worst-of picks) and the behavioural model |
