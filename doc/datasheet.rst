@@ -86,7 +86,7 @@ extracted netlist, and the knee and load-pull rows use the schematic power cell.
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Specification rows, signoff run of commit 829b58c on a clean clone (.ci/run)
+.. table:: Specification rows, signoff run of commit 6f96812 on a clean clone (.ci/run)
 
    ====================  ==========  =====================================  =====================================  =====================================  ==========  ================  ================
    Row                   Limit       tt                                     slow                                   fast                                   Bench       Netlist           Status
@@ -111,13 +111,14 @@ extracted netlist, and the knee and load-pull rows use the schematic power cell.
    model_p1db            <= 0.5 dB   0.005                                  0.006                                  0.007                                  model       model, extracted  met
    p1db_stretch          >= 18 dBm   17.2                                                                                                                 pout        extracted         missed (stretch)
    im3                   <= -30 dBc  -31.59                                 -29.44                                 -34.74                                 model       model, extracted  missed (stretch)
+   lv_vgd_typical_cold   <= 1.6 V    1.55                                                                          1.399                                  pout        extracted         met
+   lv_vgs_typical_cold   <= 1.6 V    1.549                                                                         1.398                                  pout        extracted         met
+   lv_vgs_cold           <= 1.6 V    1.468 (-20 C)                          1.578 (-20 C)                                                                 pout        extracted         met
+   lv_vgd_cold           <= 1.6 V    1.468 (-20 C)                          1.578 (-20 C)                                                                 pout        extracted         met
    lv_vds_sleep          <= 1.5 V    0.8198                                 0.7981                                 0.7781                                 idle        extracted         met
    knee_current          >= 250 mA                                          289                                                                           dciv        schematic         met
    loadpull_gain_rise    >= 0 dB     2.051                                                                                                                loadpull    schematic         met
    loadpull_p1db_fall    >= 0 dB     1.689                                                                                                                loadpull    schematic         met
-   lv_vgd_typical_cold   <= 1.6 V    1.55                                                                          1.399                                  pout        extracted         met
-   lv_vgs_cold           <= 1.6 V    1.468 (-20 C)                          1.578 (-20 C)                          1.398 (-20 C)                          pout        extracted         met
-   lv_vgd_cold           <= 1.6 V    1.468 (-20 C)                          1.578 (-20 C)                          1.399 (-20 C)                          pout        extracted         met
    model_gain            >= 7 dB     10                                     7.908                                  11.68                                  model_gain  model, extracted  met
    k_bare                >= 1        1.205 (bus coupling 0, 75 pH ground)   1.211 (bus coupling 0, 75 pH ground)   1.142 (bus coupling 0, 75 pH ground)   sparam      extracted         met
    delta_bare            <= 1        0.8721 (bus coupling 0, 75 pH ground)  0.8705 (bus coupling 0, 75 pH ground)  0.8751 (bus coupling 0, 75 pH ground)  sparam      extracted         met
@@ -232,14 +233,15 @@ The drive is the first step of the pout staircase at least 3 dB past the input P
 Every device of the circuit is included, and the maxima are those of the kit's model cards (1.5 V
 drain-source for sg13_lv from the header of its corner file). The locked rows hold the stress at slow
 and fast, both at 85 C. The drive 3 dB past the higher P1dB at 27 C and -20 C swings the lv gate
-further, so the project's rows hold sg13_lv Vgs and Vgd to the same 1.6 V at every corner at -20 C
-(lv_vgs_cold, lv_vgd_cold) and Vgd at tt, 27 C (lv_vgd_typical_cold).
+further, so the project's rows hold sg13_lv Vgs and Vgd to the same 1.6 V at tt and slow at -20 C
+(lv_vgs_cold, lv_vgd_cold), and at tt, 27 C and fast, whose own temperature is -20 C
+(lv_vgs_typical_cold, lv_vgd_typical_cold).
 
 .. stress begin
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Peak device voltages (V) at P1dB + 3 dB, pout bench on the extracted core, signoff run of commit 829b58c on a clean clone (.ci/run)
+.. table:: Peak device voltages (V) at P1dB + 3 dB, pout bench on the extracted core, signoff run of commit 6f96812 on a clean clone (.ci/run)
 
    ============  =======  ==========  ==========  ========  =========  ===========  ===========
    Device, pair  Maximum  slow, 85 C  fast, 85 C  tt, 27 C  tt, -20 C  slow, -20 C  fast, -20 C
@@ -273,7 +275,7 @@ row holds the longer of both cases.
 
 .. written by benches/datasheet.py (make datasheet)
 
-.. table:: Quiescent point, power-down and wake-up, idle bench on the extracted core, signoff run of commit 829b58c on a clean clone (.ci/run)
+.. table:: Quiescent point, power-down and wake-up, idle bench on the extracted core, signoff run of commit 6f96812 on a clean clone (.ci/run)
 
    ======  =====  ==================  ======================  ====================  ============================  ==============================  =======================  ====================  ==============================  ==============================
    Corner  Temp   Stack current (mA)  Bias rail current (mA)  Quiescent power (mW)  Stack current, MODE low (mA)  Quiescent power, MODE low (mW)  Power-down current (uA)  Wake-up from EN (us)  Settling after MODE falls (us)  Settling after MODE rises (us)

@@ -319,7 +319,7 @@ reattached.
      - Row loop_* holds the product of the reflections looking each way under 1 from 0.5 to 20 GHz at
        the driver's gate, both ends of the interstage and the main drain, and rows kick_* hold the
        output spectrum after a kick at the driver's drain (doc/saupa2.rst, Stability).
-     - ``loop`` at three corners: 0.94 at most; ``kick`` at fast: -71.3 dBc at most
+     - ``loop`` at three corners: 0.95 at most; ``kick`` at fast: -83.6 dBc at most
    * - W5
      - The K rows without the coupling have almost no P1dB to pay with.
      - serious
@@ -394,9 +394,9 @@ BENCH --corner CORNER``.
      - saupa2's inner loop rows ran only with the grounds joined.
      - serious
      - The loop and K rows run with the grounds apart (20 ohm of substrate) and joined (1 mohm), with
-       no bus coupling and 75 pH of main ground. The loop products hold in both; K at fast falls to
-       0.450 apart and 0.185 joined and stays listed (doc/failures.rst, Stability with the grounds
-       joined).
+       no bus coupling and 75 pH of main ground. The loop products hold in both. With the
+       interstage's shunt arm on VSSD, K apart is 2.77 at least; joined, K is 0.400 at tt and -0.308
+       at fast and stays listed (doc/failures.rst, Stability with the grounds joined).
      - ``loop`` and ``sparam`` at three corners, both ends of rsubstrate
    * - Q4
      - The kick-and-ring test kicked only at P1dB + 3 dB.
@@ -407,5 +407,6 @@ BENCH --corner CORNER``.
    * - Q5
      - ``at = {temp = -20}`` on lv_vgd_typical_cold would move tt off 27 C.
      - serious
-     - The row is kept as it is, and the cold rows of H2 stand beside it, in saupa and in saupa2.
-     - ``pout`` at tt, 27 C: 1.550 V in saupa; 1.705 V in saupa2, listed with its cold rows
+     - The row is kept as it is, with lv_vgs_typical_cold beside it for Vgs, and the cold rows of H2
+       stand beside them, in saupa and in saupa2.
+     - ``pout`` at tt, 27 C: 1.550 V in saupa; 1.822 V in saupa2, listed with its cold rows

@@ -749,3 +749,7 @@ The driver of drv_unit (Two-stage gain) moves along the same trade at a higher g
 P1dB at tt is 18.10 dBm and its PAE 22.83 %, but the driver no longer compresses before the main stage,
 so 3 dB past P1dB the main gate swings further: 1.822 V at tt, 1.874 V at fast, 85 C and 1.645 V at
 slow, 85 C, where the driver of pa_unit gave 1.526 V.
+
+Six drv_unit with a 1.18 nH choke, with in_match2 as for eight, give 18.08 dBm, 23.12 % and 1.763 V
+at tt and 1.852 V at fast, 85 C, and 14.83 dB of S21 at slow once the input is refitted, so the
+driver keeps eight units (Stability with the grounds joined).

@@ -16,7 +16,7 @@ which the substrate joins to the main ground VSS on the chip.
      | +---+----------+          +---------------+          |              |
      +-| drv_core     |          | pa_core       | MODE = VSS              |
      | | bias_gen,    |          | bias_gen,     |          |              |
-     | | 8 x pa_unit  |          | 20 x pa_unit  |          |              |
+     | | 8 x drv_unit |          | 20 x pa_unit  |          |              |
      | +--+-------+---+          +--+--------+---+          |              |
      |    |       |                 |        |              |              |
    RFIN -bond- in_match2 -- RFGD  DRND -- interstage -- RFG  DRN -- wires -- out_match -bond- RFOUT
@@ -127,41 +127,42 @@ drv_unit gives 12.99 dB and 12.95 dBm, against 8.15 dB and 13.05 dBm with pa_uni
 Results
 -------
 
-The rows of ``signoff/saupa2.toml`` from one ``signoff run`` of the circuit described here, with the
-drawn pa_core as its extraction and the other cells on their schematics. The pout staircase starts at
--20 dBm, and the gain first rises by about 3 dB to its peak at mid drive before it compresses, so the
-input P1dB is taken 1 dB under the gain of the first step, as in the single stage.
+The rows of ``signoff/saupa2.toml`` from one ``signoff run`` of the circuit described here, in the
+clean-clone run of commit 6f96812 by ``.ci/run``, with the drawn pa_core as its extraction and the
+other cells on their schematics. The pout staircase starts at -20 dBm, and the gain first rises to its
+peak at mid drive before it compresses, so the input P1dB is taken 1 dB under the gain of the first
+step, as in the single stage.
 
-.. table:: saupa2 at the three corners, signoff run signoff/saupa2.toml
+.. table:: saupa2 at the three corners, signoff run of commit 6f96812 on a clean clone (.ci/run)
 
-   =========================================================  =====================  ======  ======  =====
+   =========================================================  =====================  ======  ======  ======
    Figure                                                     Limit                  tt      slow    fast
-   =========================================================  =====================  ======  ======  =====
-   output P1dB (dBm)                                          at least 15; 18 at tt  17.88   16.12   18.50
-   S21 at 5.8 GHz (dB)                                        at least 15            15.80   11.26   19.70
-   transducer gain, -25 dBm, transient (dB)                   at least 15            15.55   11.01   19.39
-   drain efficiency at P1dB, both stacks (%)                  at least 18            22.29   17.84   24.17
-   power-added efficiency at P1dB (%)                         at least 25 at tt      21.54
-   worst S11, 5.15 to 5.85 GHz (dB)                           at most -8             -11.03  -11.40  -9.58
-   least K, 0.5 to 20 GHz                                     above 1                3.088   5.698   1.775
-   least K, no coupling, 75 pH, grounds apart                 above 1                1.438   3.425   0.450
-   least K, no coupling, 75 pH, grounds joined                above 1                0.939   2.396   0.185
-   loop product, driver gate, worst of both grounds           below 1                0.884   0.880   0.888
+   =========================================================  =====================  ======  ======  ======
+   output P1dB (dBm)                                          at least 15; 18 at tt  18.10   16.44   18.65
+   S21 at 5.8 GHz (dB)                                        at least 15            20.25   15.85   23.80
+   transducer gain, -25 dBm, transient (dB)                   at least 15            20.03   15.67   23.51
+   drain efficiency at P1dB, both stacks (%)                  at least 18            23.09   18.68   24.78
+   power-added efficiency at P1dB (%)                         at least 25 at tt      22.83
+   worst S11, 5.15 to 5.85 GHz (dB)                           at most -8             -10.35  -9.29   -11.30
+   least K, 0.5 to 20 GHz                                     above 1                5.360   5.230   3.731
+   least K, no coupling, 75 pH, grounds apart                 above 1                4.186   4.086   2.766
+   least K, no coupling, 75 pH, grounds joined                above 1                0.400   1.913   -0.308
+   loop product, driver gate, worst of both grounds           below 1                0.910   0.907   0.913
    loop product, interstage, worst of both grounds            below 1                0.870   0.870   0.869
-   loop product, main drain, worst of both grounds            below 1                0.941   0.942   0.939
-   lv Vgs at P1dB + 3 dB, 85 C (V)                            at most 1.6                    1.526   1.806
-   lv Vgs at P1dB + 3 dB, -20 C (V)                           at most 1.6            1.654   1.573   1.689
-   hv Vds at P1dB + 3 dB, 85 C (V)                            at most 3.0                    2.236   2.255
+   loop product, main drain, worst of both grounds            below 1                0.950   0.950   0.949
+   lv Vgs at P1dB + 3 dB, 85 C (V)                            at most 1.6                    1.645   1.874
+   lv Vgs at P1dB + 3 dB, -20 C (V)                           at most 1.6            1.789   1.707   1.798
+   hv Vds at P1dB + 3 dB, 85 C (V)                            at most 3.0                    2.192   2.159
    quiescent power, both stacks and biases (mW)               at most 80 at tt       72.76
    start-up from EN, later stage, worst of -20 and 85 C (us)  at most 2              0.41    0.61    0.31
-   =========================================================  =====================  ======  ======  =====
+   =========================================================  =====================  ======  ======  ======
 
 The worst of the 30 mismatch samples of quiescent power is 76.04 mW. After the kick at fast the
-largest line away from f0 and its harmonics is -139.7 dBm with no drive, -71.3 dBc at -7 dBm and
--94.6 dBc at 2.8 dBm, against limits of -60 dBm and -50 dBc. The lv gate stress is the main stage's,
-in MODE low; it is far under the single stage's own deep class-AB runs (2.13 to 2.47 V), because
-the driver compresses first, but still over 1.6 V at tt and fast. The misses are listed in
-``signoff/pending``.
+largest line away from f0 and its harmonics is -141.7 dBm with no drive, -83.6 dBc at -12 dBm and
+-84.9 dBc at -1.2 dBm, against limits of -60 dBm and -50 dBc. At tt, 27 C the lv gate reaches 1.822 V.
+The lv gate stress is the main stage's, in MODE low, and the outer K with the grounds joined falls
+under 1 at tt and fast (doc/failures.rst, Operating point of the two stages and Stability with the
+grounds joined). The misses are listed in ``signoff/pending``.
 
 .. results end
 

@@ -142,29 +142,30 @@ benches and its MIM area.
      | +---+----------+          +---------------+          |              |
      +-| drv_core     |          | pa_core       | MODE = VSS              |
      | | bias_gen,    |          | bias_gen,     |          |              |
-     | | 8 x pa_unit  |          | 20 x pa_unit  |          |              |
+     | | 8 x drv_unit |          | 20 x pa_unit  |          |              |
      | +--+-------+---+          +--+--------+---+          |              |
      |    |       |                 |        |              |              |
    RFIN -bond- in_match2 -- RFGD  DRND -- interstage -- RFG  DRN -- wires -- out_match -bond- RFOUT
 ```
 
-From `signoff run signoff/saupa2.toml` in the clean-clone run of `make test`; the driver and the
-networks are on their schematics, pa_core is its extraction:
+From `signoff run signoff/saupa2.toml` in the clean-clone run of `make test` (commit 6f96812); the
+driver and the networks are on their schematics, pa_core is its extraction:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| P1dB at 5.8 GHz | at least 15 dBm; 18 dBm at tt | 17.88 | 16.12 | 18.50 |
-| S21 at 5.8 GHz | at least 15 dB | 15.80 | 11.26 | 19.70 |
-| drain efficiency at P1dB, both stacks | at least 18 % | 22.29 | 17.84 | 24.17 |
-| power-added efficiency at P1dB | at least 25 % at tt | 21.54 |  |  |
-| worst S11, 5.15 to 5.85 GHz | at most -8 dB | -11.03 | -11.40 | -9.58 |
-| least K, 0.5 to 20 GHz | above 1 | 3.088 | 5.698 | 1.775 |
-| lv Vgs at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.526 | 1.806 |
+| P1dB at 5.8 GHz | at least 15 dBm; 18 dBm at tt | 18.10 | 16.44 | 18.65 |
+| S21 at 5.8 GHz | at least 15 dB | 20.25 | 15.85 | 23.80 |
+| drain efficiency at P1dB, both stacks | at least 18 % | 23.09 | 18.68 | 24.78 |
+| power-added efficiency at P1dB | at least 25 % at tt | 22.83 |  |  |
+| worst S11, 5.15 to 5.85 GHz | at most -8 dB | -10.35 | -9.29 | -11.30 |
+| least K, 0.5 to 20 GHz | above 1 | 5.360 | 5.230 | 3.731 |
+| least K, no coupling, 75 pH, grounds joined | above 1 | 0.400 | 1.913 | -0.308 |
+| lv Vgs at P1dB + 3 dB, 85 C | at most 1.6 V |  | 1.645 | 1.874 |
 | quiescent power | at most 80 mW | 72.76 |  |  |
 
-The gain at slow, the P1dB and power-added efficiency at tt, the drain efficiency at slow, the lv gate
-of the main stage in MODE low at fast and when cold, and K with no bus coupling at fast are not met yet
-and are listed in `signoff/pending`, with the model of saupa2, which is not built yet.
+The power-added efficiency at tt, the lv gate of the main stage in MODE low at every corner, and K with
+no bus coupling and the grounds joined at tt and fast are not met yet and are listed in
+`signoff/pending`, with the model of saupa2, which is not built yet.
 
 ## Use
 
@@ -174,7 +175,7 @@ packages numpy, scipy, scikit-rf, matplotlib, pillow and pytest, and this packag
     make typical    # draws the core, then simulates the amplifier at tt and 27 C and prints its figures
     make test       # pytest, then signoff run on each configuration in signoff/
 
-On a clean clone with 8 cores, `make typical` took 5 min 33 s and `make test` 16 min 13 s.
+On a clean clone with 8 cores, `make typical` took 5 min 24 s and `make test` 47 min 29 s.
 
 `make layout` draws the core, its wire loads and picture, and the merged extraction. `make loadpull`
 runs the full load-pull grid at tt and redraws `doc/figures/loadpull_tt.png`. `make crossings` runs the
