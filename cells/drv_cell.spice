@@ -1,6 +1,6 @@
 .subckt drv_cell G D CG S
-* 8 units, 15.5 mA and 29 mW at tt, the driver's share of the quiescent budget; 6 units fall short of
-* the main stage's input P1dB at tt, and 10 units add only 0.5 dB of P1dB and no gain
+* 8 units, 15.5 mA and 29 mW at tt, the driver's share of the quiescent budget; 6 units leave saupa2
+* 14.8 dB of gain at slow once matched, and 10 units add only 0.3 dB of P1dB and no gain
 X1 G D CG S drv_unit
 X2 G D CG S drv_unit
 X3 G D CG S drv_unit
