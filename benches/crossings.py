@@ -42,7 +42,7 @@ ROWS = [
     ("hv_vds", "hv Vds, P1dB + 3 dB", "V"),
     ("pq", "quiescent power", "mW"),
     ("startup", "start-up", "us"),
-    ("lv_vds_sleep", "lv Vds asleep and waking", "V"),
+    ("lv_vds_sleep", "peak lv Vds of the power cell asleep, while waking and after each MODE edge", "V"),
 ]
 
 

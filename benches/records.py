@@ -195,8 +195,8 @@ def finish(plt, figure, panels, title, runs, path):
         axes.tick_params(labelsize=8)
     figure.suptitle(title, fontsize=9)
     folders = ", ".join(shown(run["folder"]) for run in runs)
-    figure.text(0.01, 0.005, f"written by benches/records.py from {folders}", ha="left", va="bottom", fontsize=6,
-                color="0.4")
+    figure.text(0.01, 0.005, f"written by benches/records.py from {folders}, {runs[0]['made_by']}", ha="left",
+                va="bottom", fontsize=6, color="0.4")
     figure.savefig(path, dpi=100)
     plt.close(figure)
 
@@ -314,7 +314,8 @@ def write_table(runs, tones, path):
                      f"{run['im3']['im3_dbc']:.1f}") + reached + (f"{run['ofdm_out'][-1]:.2f}",))
     folders = ", ".join(shown(run["folder"]) for run in runs)
     text = [f".. Written by benches/records.py from the model tables of {folders}.", "",
-            ] + rst_table(f"Two-tone and multitone records of the behavioural model at 5.8 GHz, from {origin(runs)}",
+            ] + rst_table(f"Two-tone and multitone records of the behavioural model at 5.8 GHz, from {origin(runs)}, "
+                          f"{runs[0]['made_by']}",
                           heads, rows)
     text += textwrap.wrap(
         f"IM3 is taken with two equal tones whose total output power is {BACKOFF_DB:g} dB under the single-tone "
@@ -333,9 +334,10 @@ def main():
     parser.add_argument("runs", nargs="+", help="signoff sim --out folders of the model bench, one a corner")
     parser.add_argument("--figures", type=Path, default=ROOT / "doc" / "figures")
     parser.add_argument("--table", type=Path, default=ROOT / "doc" / "records.rst")
+    parser.add_argument("--run", default="make model", help="the model run's name in the table and the plots")
     args = parser.parse_args()
 
-    runs = [load_run(folder) for folder in args.runs]
+    runs = [load_run(folder) | {"made_by": args.run} for folder in args.runs]
     tones = ofdm_symbols()
     for run in runs:
         measure(run, tones)

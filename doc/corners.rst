@@ -31,29 +31,29 @@ networks on the schematic. The quiescent power is held at tt alone.
 
 .. table:: Crossings, written by ``benches/crossings.py`` (``make crossings``)
 
-   ==================================================  =========  ===========  =================  =============================  ==============================  =============================  =============================
-   Figure                                              tt, -20 C  slow, -20 C  fast, 85 C, 1.8 V  ss, bcs passives, 1.8 V, 85 C  ff, wcs passives, 2.0 V, -20 C  ff, wcs passives, 2.0 V, 85 C  ff, wcs passives, 1.8 V, 85 C
-   ==================================================  =========  ===========  =================  =============================  ==============================  =============================  =============================
-   stack current at rest (mA)                          36.04      27.96        45.03              38.44                          38.95                           42.54                          37.36
-   S21 at 5.8 GHz (dB)                                 10.37      8.678        10.26              9.285                          10.64                           9.747                          8.844
-   worst S11, 5.15 to 5.85 GHz (dB)                    -19.98     -18.26       -19.99             -17.57                         -18.63                          -19.08                         -18.62
-   least K                                             1.508      1.511        1.479              1.455                          1.552                           1.526                          1.519
-   largest delta                                       0.875      0.8738       0.8762             0.8761                         0.8736                          0.8734                         0.8735
-   least K, no bus coupling, 75 pH ground              1.196      1.201        1.187              1.179                          1.212                           1.207                          1.207
-   largest delta, no bus coupling, 75 pH ground        0.8725     0.8708       0.877              0.8787                         0.8704                          0.8701                         0.8703
-   transient gain, -10 dBm (dB)                        10.25      8.582        10.1               9.119                          10.52                           9.63                           8.742
-   P1dB (dBm)                                          17.44      16.39        15.46              14.93                          17.53                           17.05                          16.25
-   drain efficiency at P1dB (%)                        28.69      26.88        21.2               20.46                          28.16                           24.57                          24.12
-   lv Vgs, P1dB + 3 dB (V)                             1.467      1.579        1.404              1.386                          1.454                           1.654                          1.609
-   lv Vgd, P1dB + 3 dB (V)                             1.467      1.579        1.404              1.386                          1.454                           1.655                          1.609
-   lv Vds, P1dB + 3 dB (V)                             1.206      1.085        1.324              1.084                          1.326                           1.324                          1.324
-   hv Vgs, P1dB + 3 dB (V)                             1.483      1.47         1.482              1.549                          1.734                           1.508                          1.475
-   hv Vgd, P1dB + 3 dB (V)                             1.725      1.663        1.816              1.809                          1.734                           1.812                          1.761
-   hv Vds, P1dB + 3 dB (V)                             2.123      2.042        1.874              1.894                          2.335                           2.095                          1.827
-   quiescent power (mW)                                70.45      51.74        83.38              70.98                          80.16                           87.59                          69.3
-   start-up (us)                                       0.434      0.642        0.246              0.296                          0.436                           0.394                          0.376
-   lv Vds asleep and waking (V)                        0.718      0.6277       0.8692             0.7244                         0.7172                          0.8569                         0.8433
-   ==================================================  =========  ===========  =================  =============================  ==============================  =============================  =============================
+   =================================================================================  =========  ===========  =================  =============================  ==============================  =============================  =============================
+   Figure                                                                             tt, -20 C  slow, -20 C  fast, 85 C, 1.8 V  ss, bcs passives, 1.8 V, 85 C  ff, wcs passives, 2.0 V, -20 C  ff, wcs passives, 2.0 V, 85 C  ff, wcs passives, 1.8 V, 85 C
+   =================================================================================  =========  ===========  =================  =============================  ==============================  =============================  =============================
+   stack current at rest (mA)                                                         36.04      27.96        45.03              38.44                          38.95                           42.54                          37.36
+   S21 at 5.8 GHz (dB)                                                                10.37      8.678        10.26              9.285                          10.64                           9.747                          8.844
+   worst S11, 5.15 to 5.85 GHz (dB)                                                   -19.98     -18.26       -19.99             -17.57                         -18.63                          -19.08                         -18.62
+   least K                                                                            1.508      1.511        1.479              1.455                          1.552                           1.526                          1.519
+   largest delta                                                                      0.875      0.8738       0.8762             0.8761                         0.8736                          0.8734                         0.8735
+   least K, no bus coupling, 75 pH ground                                             1.196      1.201        1.187              1.179                          1.212                           1.207                          1.207
+   largest delta, no bus coupling, 75 pH ground                                       0.8725     0.8708       0.877              0.8787                         0.8704                          0.8701                         0.8703
+   transient gain, -10 dBm (dB)                                                       10.25      8.582        10.1               9.119                          10.52                           9.63                           8.742
+   P1dB (dBm)                                                                         17.44      16.39        15.46              14.93                          17.53                           17.05                          16.25
+   drain efficiency at P1dB (%)                                                       28.69      26.88        21.2               20.46                          28.16                           24.57                          24.12
+   lv Vgs, P1dB + 3 dB (V)                                                            1.467      1.579        1.404              1.386                          1.454                           1.654                          1.609
+   lv Vgd, P1dB + 3 dB (V)                                                            1.467      1.579        1.404              1.386                          1.454                           1.655                          1.609
+   lv Vds, P1dB + 3 dB (V)                                                            1.206      1.085        1.324              1.084                          1.326                           1.324                          1.324
+   hv Vgs, P1dB + 3 dB (V)                                                            1.483      1.47         1.482              1.549                          1.734                           1.508                          1.475
+   hv Vgd, P1dB + 3 dB (V)                                                            1.725      1.663        1.816              1.809                          1.734                           1.812                          1.761
+   hv Vds, P1dB + 3 dB (V)                                                            2.123      2.042        1.874              1.894                          2.335                           2.095                          1.827
+   quiescent power (mW)                                                               70.45      51.74        83.38              70.98                          80.16                           87.59                          69.3
+   start-up (us)                                                                      0.434      0.642        0.246              0.296                          0.436                           0.394                          0.376
+   peak lv Vds of the power cell asleep, while waking and after each MODE edge (V)    0.718      0.6277       0.8692             0.7244                         0.7172                          0.8569                         0.8433
+   =================================================================================  =========  ===========  =================  =============================  ==============================  =============================  =============================
 
 Each column is one command:
 

@@ -256,6 +256,10 @@ further, so the project's rows hold sg13_lv Vgs and Vgd to the same 1.6 V at tt 
 
 .. stress end
 
+At each EN rise the start-up pull-up of the bias generator (XMpullup) carries more than the kit's
+1.5 V between drain and source for a few nanoseconds, at tt and at fast. No row holds it: the row
+lv_vds_sleep reads the power cell alone.
+
 Quiescent point, power-down and wake-up
 ---------------------------------------
 

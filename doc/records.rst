@@ -1,13 +1,13 @@
 .. Written by benches/records.py from the model tables of build/model/tt, build/model/slow, build/model/fast.
 
-.. table:: Two-tone and multitone records of the behavioural model at 5.8 GHz, from the transistor tables of the extracted pa_core
+.. table:: Two-tone and multitone records of the behavioural model at 5.8 GHz, from the transistor tables of the extracted pa_core, make model on commit 59d4f34
 
    ======  =======  ========  =================  =================  ================================  =============  ==============  ===============
    Corner  VDD (V)  Temp (C)  Output P1dB (dBm)  IM3 at 6 dB (dBc)  Average Pout at EVM -25 dB (dBm)  Back-off (dB)  Adjacent (dBc)  Sweep top (dBm)
    ======  =======  ========  =================  =================  ================================  =============  ==============  ===============
-   tt      1.9      27        17.30              -31.1              12.13                             5.17           -32.7           15.33
-   slow    1.8      85        15.59              -30.4              10.31                             5.27           -32.8           13.70
-   fast    2.0      -20       17.86              -31.3              12.65                             5.21           -32.8           16.15
+   tt      1.9      27        17.20              -31.6              12.12                             5.08           -32.8           15.21
+   slow    1.8      85        15.86              -29.4              10.39                             5.47           -32.5           13.45
+   fast    2.0      -20       17.29              -34.7              12.54                             4.76           -33.3           16.21
    ======  =======  ========  =================  =================  ================================  =============  ==============  ===============
 
 IM3 is taken with two equal tones whose total output power is 6 dB under the single-tone P1dB. The

@@ -85,7 +85,7 @@ The rows of the project's own, from the same run:
 | P1dB at fast, 85 C, 1.8 V | at least 15 dBm | 15.50 | pout |
 | drain efficiency at P1dB at fast, 85 C, 1.8 V | at least 18 % | 21.29 | pout |
 | S21 at slow, -20 C | at least 7 dB | 8.61 | sparam |
-| peak lv Vds asleep, while waking and after each MODE edge | at most 1.5 V | 0.820 (tt), 0.798 (slow), 0.778 (fast) | idle |
+| peak lv Vds of the power cell asleep, while waking and after each MODE edge | at most 1.5 V | 0.820 (tt), 0.798 (slow), 0.778 (fast) | idle |
 | knee current at slow, 0.6 V across the stack (schematic cell) | at least 250 mA | 289.0 | dciv |
 | gain rise from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 2.05 | loadpull |
 | P1dB fall from 8 to 20 ohm, load-pull (schematic cell) | above 0 dB | 1.69 | loadpull |
