@@ -237,11 +237,12 @@ def plot_evm(runs, path):
         if point is not None:
             axes.plot(point, EVM_LINE_DB, "o", mfc="none", color=colour, markersize=7)
     axes.axhline(EVM_LINE_DB, color="0.4", linestyle="--", linewidth=0.8)
-    axes.text(0.99, EVM_LINE_DB - 0.5, f"{EVM_LINE_DB:g} dB, 64-QAM at 54 Mbit/s", ha="right", va="top", fontsize=7, color="0.3",
-              transform=axes.get_yaxis_transform())
+    # the line's label and the legend sit where every curve is far under the line, clear of the crossings
+    axes.text(0.01, EVM_LINE_DB - 0.5, f"{EVM_LINE_DB:g} dB, 64-QAM at 54 Mbit/s", ha="left", va="top", fontsize=7,
+              color="0.3", transform=axes.get_yaxis_transform())
     axes.set_xlabel("average output power (dBm)")
     axes.set_ylabel("EVM on the 52 tones (dB)")
-    axes.legend(fontsize=7, loc="upper left")
+    axes.legend(fontsize=7, loc="lower right")
     figure.subplots_adjust(left=0.12, right=0.97, bottom=0.15, top=0.87)
     finish(plt, figure, [axes], f"EVM of the behavioural model, 52 tones of 64-QAM at 312.5 kHz\nfrom {origin(runs)}",
            runs, path)
